@@ -2,13 +2,24 @@
 #   make sim       the whole circuit at the typical corner: held VREF, ready time, supply current
 #   make test      the project's tests (Python measurements, the sequencer's logic benches)
 #   make signoff   the sign-off, whole (minutes; CI runs it)
-PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+# The benches that the sign-off runs call python3: the environment's comes first on PATH.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff rtl clean
+.PHONY: all sim test signoff rtl venv clean
 
-all: rtl
+all: rtl venv
+
+# Python with what the project imports, in build/venv.
+venv: $(VENV)/done
+
+$(VENV)/done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest numpy matplotlib
+	touch $@
 
 rtl: $(BUILD)/rtl/sequencer.vvp
 
@@ -17,14 +28,14 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-sim: rtl
+sim: rtl venv
 	$(PYTHON) -m batteryref.sim held --corner $(CORNER)
 
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 	sh scripts/logic_reset.sh
 
-signoff: rtl
+signoff: rtl venv
 	signoff run signoff/batteryref.toml
 
 # Generated test input: the raw files of tests/cases/held_wave.sp.

@@ -3,6 +3,7 @@
 Prints, as 'name = number':
   vref_v          held VREF at the end of the last hold phase (the figure the rows judge)
   vref_prev_v     the one a cycle before; vref_cycle_mv their difference (is it settled?)
+  vref_fixed_v    the averaging hold's fixed point from those two (DR-15)
   ready_us        time from en rising to ready rising
   ripple_track_mv peak-to-peak vref over one whole cycle in track mode (DR-3)
   ripple_avg_mv   the same in averaging mode (DR-3)
@@ -15,6 +16,8 @@ import sys
 import numpy as np
 
 from . import measure, raw
+
+K_HOLD = 1 / 16          # the averaging hold's weight in its steady state
 
 
 def figures(path, vdd, before=20e-9):
@@ -30,7 +33,8 @@ def figures(path, vdd, before=20e-9):
         raise measure.MeasureError("fewer than two hold phases ended")
     en_up = measure.crossings(t, vec["v(en)"], half, rising=True)
     ready_up = measure.crossings(t, vec["v(ready)"], half, rising=True)
-    out = {"vref_v": held[-1], "vref_prev_v": held[-2], "vref_cycle_mv": (held[-1] - held[-2]) * 1e3}
+    out = {"vref_v": held[-1], "vref_prev_v": held[-2], "vref_cycle_mv": (held[-1] - held[-2]) * 1e3,
+           "vref_fixed_v": measure.fixed_point(held[-1], held[-2], K_HOLD)}
     if en_up.size and ready_up.size:
         out["ready_us"] = (ready_up[-1] - en_up[0]) * 1e6
     else:

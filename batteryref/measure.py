@@ -91,3 +91,32 @@ def worst(cases, sense):
     pick = max if sense == "max" else min
     name = pick(cases, key=lambda key: cases[key])
     return name, cases[name]
+
+
+def fixed_point(last, previous, k):
+    """Where an averaging hold converges: V_n + (1 - k)/k (V_n - V_n-1).
+
+    The hold v[n] = (1 - k) v[n-1] + k s + e closes (1 - k) of its remaining gap each cycle, so a
+    constant sample s and per-cycle error e leave it at v[n] + (1 - k)/k (v[n] - v[n-1]).
+    """
+    if not 0 < k <= 1:
+        raise MeasureError(f"averaging weight {k} is not in (0, 1]")
+    return last + (1 - k) / k * (last - previous)
+
+
+def ready_over_invalid(t, ready, vdd, vref, centre, tolerance, vdd_floor=0.5):
+    """Where ready is high while vref is outside tolerance * |centre| of centre.
+
+    ready counts as high where it is above half the instantaneous supply and the supply is at
+    least vdd_floor (below that no logic on the rail switches). Returns (time of the first such
+    sample or nan, total time of the intervals that touch one).
+    """
+    t, ready, vdd, vref = (np.asarray(x, float) for x in (t, ready, vdd, vref))
+    if not (t.shape == ready.shape == vdd.shape == vref.shape) or t.size < 2:
+        raise MeasureError("time, ready, supply and vref need the same length, at least 2 points")
+    high = (ready > vdd / 2) & (vdd >= vdd_floor)
+    bad = high & (np.abs(vref - centre) > tolerance * abs(centre))
+    if not bad.any():
+        return float("nan"), 0.0
+    touching = bad[:-1] | bad[1:]
+    return float(t[np.argmax(bad)]), float(np.diff(t)[touching].sum())

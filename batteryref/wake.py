@@ -10,15 +10,20 @@ Cases (benches/wake.sp takes them as .param overrides):
   ramp300     the same in 300 us
   ramp1000    the same in 1 ms
 Time zero of a case is its last en rising edge, or for a ramp vdd crossing 1.7 V (0.99 of the
-corner's vdd where that is lower). The final VREF is the held value at the end of the last hold
-phase; VREF (the S/H output, the whole waveform, not only its held values) is valid from the time
-after which it stays within 0.1 % of that. Per case: settle (valid less time zero, at least 0);
-ready (ready's last rise less time zero; before vdd reaches 1.7 V it is negative); and lead (ready's
-last rise less the valid time: negative when ready rose before VREF was valid). A case gets a
-failing figure when its final VREF is outside 1.15 to 1.27 V or ready is not high at the end; all
-cases get one if two finals differ by more than 1.2 mV (DR-11).
-Prints each case's figures and the worst: settle_us (largest), ready_us (largest),
-ready_lead_us (smallest).
+corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
+last two held values (measure.fixed_point); the last held value is printed beside it. VREF (the
+S/H output, the whole waveform, not only its held values) is valid from the time after which it
+stays within 0.1 % of the final value. Ready counts as high wherever it is above half the
+instantaneous supply (from 0.5 V of supply up), and every such instant is judged: VREF must be
+inside the band there.
+Per case: settle (valid less time zero, at least 0); ready (ready's last rise less time zero);
+invalid (ns for which ready was high with VREF outside the band); and lead, the last rise less
+the valid time, or, where ready was ever high over an invalid VREF, the first such instant less
+the valid time (negative). A case gets a failing figure when its final VREF is outside 1.15 to
+1.27 V or ready is not high at the end; all cases get one if two finals differ by more than 1.2 mV
+(DR-11).
+Prints each case's figures and the worst: settle_us (largest), ready_us (largest), ready_lead_us
+(smallest), ready_invalid_ns (largest).
 """
 
 import argparse
@@ -29,11 +34,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw, run
+from . import held, measure, raw, run
 
 FAIL_US = 999.0          # a failing figure: above every time limit, below zero as a lead
 WINDOW = (1.15, 1.27)    # the VREF window of the rows at every corner
 FINALS_MV = 1.2          # the wakes' finals agree within this (DR-11)
+TOLERANCE = 1e-3         # VREF valid within 0.1 % of its final value
 PERIOD = 5e-6
 # name: (.param overrides). Edges sit away from the clock's edges (clock rises at 1 us + k*5 us).
 CASES = {
@@ -58,32 +64,32 @@ def simulate(name, folder, header, cells):
 
 
 def figures(vec, vdd, ramp):
-    """settle, ready and lead in us for one case, and its final held VREF (V).
-
-    VREF is the S/H's output, the whole waveform: it is valid from the time after which it stays
-    within 0.1 % of its final value (the held value at the end of the last hold phase).
-    """
+    """settle, ready, lead (us), invalid (ns) and the final VREF (V) of one case."""
     for need in ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)", "v(xdut.sh)"):
         if need not in vec:
             raise measure.MeasureError(f"the raw file lacks {need}")
-    t, vref, ready = vec["time"], vec["v(vref)"], vec["v(ready)"]
+    t, vref, ready, supply = vec["time"], vec["v(vref)"], vec["v(ready)"], vec["v(vdd)"]
     half = vdd / 2
     if ramp:
-        t0 = measure.crossings(t, vec["v(vdd)"], min(1.7, 0.99 * vdd))[0]
+        t0 = measure.crossings(t, supply, min(1.7, 0.99 * vdd))[0]
     else:
         t0 = measure.crossings(t, vec["v(en)"], half)[-1]
-    _, held = measure.held_values(t, vref, vec["v(xdut.sh)"], half)
-    final = held[-1]
-    valid = t[0] + measure.settle_time(t, vref, final, 1e-3, start=t[0])
-    ups = measure.crossings(t, ready, half)
+    _, held_values = measure.held_values(t, vref, vec["v(xdut.sh)"], half)
+    if held_values.size < 2:
+        raise measure.MeasureError("fewer than two hold phases ended")
+    final = measure.fixed_point(held_values[-1], held_values[-2], held.K_HOLD)
+    valid = t[0] + measure.settle_time(t, vref, final, TOLERANCE, start=t[0])
+    first_bad, invalid = measure.ready_over_invalid(t, ready, supply, vref, final, TOLERANCE)
+    ups = measure.crossings(t, ready - supply / 2, 0.0)
     bad = []
     if not WINDOW[0] <= final <= WINDOW[1]:
         bad.append(f"final VREF {final:.4f} V outside {WINDOW}")
-    if ready[-1] < half or ups.size == 0:
+    if ready[-1] < supply[-1] / 2 or ups.size == 0:
         bad.append("ready is not high at the end")
     ready_at = ups[-1] if ups.size else np.nan
-    return {"settle": max(valid - t0, 0.0) * 1e6, "ready": (ready_at - t0) * 1e6, "lead": (ready_at - valid) * 1e6,
-            "final": final, "bad": bad}
+    lead = (first_bad if invalid > 0 else ready_at) - valid
+    return {"settle": max(valid - t0, 0.0) * 1e6, "ready": (ready_at - t0) * 1e6, "lead": lead * 1e6,
+            "invalid": invalid * 1e9, "final": final, "last": held_values[-1], "bad": bad}
 
 
 def main(argv=None):
@@ -116,12 +122,15 @@ def main(argv=None):
             case["settle"], case["ready"], case["lead"] = FAIL_US, FAIL_US, -FAIL_US
         print(f"settle_{name}_us = {case['settle']:.4f}")
         print(f"ready_{name}_us = {case['ready']:.4f}")
-        print(f"lead_{name}_us = {case['lead']:.4f}")
+        print(f"lead_{name}_us = {case['lead']:.6f}")
+        print(f"invalid_{name}_ns = {case['invalid']:.4f}")
         print(f"final_{name}_v = {case['final']:.6f}")
+        print(f"last_{name}_v = {case['last']:.6f}")
     print(f"finals_spread_mv = {spread:.4f}")
-    for figure, key, sense in (("settle_us", "settle", "max"), ("ready_us", "ready", "max"), ("ready_lead_us", "lead", "min")):
+    for figure, key, sense in (("settle_us", "settle", "max"), ("ready_us", "ready", "max"),
+                               ("ready_lead_us", "lead", "min"), ("ready_invalid_ns", "invalid", "max")):
         name, value = measure.worst({name: case[key] for name, case in found.items()}, sense)
-        print(f"{figure} = {value:.4f}")
+        print(f"{figure} = {value:.6f}")
         print(f"worst case of {figure}: {name}")
     return 0
 

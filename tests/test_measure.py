@@ -128,3 +128,53 @@ def test_binary_and_ascii_agree():
     assert set(a) == set(b)
     for name in a:
         assert np.allclose(a[name], b[name], rtol=1e-9, atol=1e-15)
+
+
+def test_fixed_point_known_recursion():
+    # v[n] = (1 - k) v[n-1] + k s + e converges to s + e/k: from any two steps, the same point
+    k, s, e, v = 1 / 16, 1.24, -2e-5, [1.2]
+    for _ in range(5):
+        v.append((1 - k) * v[-1] + k * s + e)
+    assert measure.fixed_point(v[-1], v[-2], k) == pytest.approx(s + e / k, abs=1e-12)
+    assert measure.fixed_point(v[2], v[1], k) == pytest.approx(s + e / k, abs=1e-12)
+    # a swapped pair or k for 1/k misses it by far more than the band
+    assert abs(measure.fixed_point(v[-2], v[-1], k) - (s + e / k)) > 1e-3
+    assert abs(measure.fixed_point(v[-1], v[-2], 1 / 8) - (s + e / k)) > 1e-3
+    with pytest.raises(measure.MeasureError):
+        measure.fixed_point(1.2, 1.2, 0)
+
+
+def ramp_with_ready_pulse():
+    """A 1 ms supply ramp whose ready pulses high over a dead VREF, then rises once VREF is valid."""
+    t = np.linspace(0, 1200e-6, 120001)
+    supply = np.clip(1.98 * (t - 10e-6) / 1000e-6, 0, 1.98)
+    vref = np.where(t < 700e-6, 0.2, 1.24 - 0.01 * np.exp(-(t - 700e-6) / 10e-6))
+    ready = np.where(((t > 550e-6) & (t < 600e-6)) | (t > 800e-6), supply, 0.0)
+    return t, supply, vref, ready
+
+
+def test_ready_over_invalid_sees_an_early_pulse():
+    t, supply, vref, ready = ramp_with_ready_pulse()
+    first, total = measure.ready_over_invalid(t, ready, supply, vref, 1.24, 1e-3)
+    assert first == pytest.approx(550e-6, abs=2e-8)
+    assert total == pytest.approx(50e-6, abs=0.1e-6)
+    # The last rise alone is after VREF settles: reading only it would pass this waveform.
+    valid = measure.settle_time(t, vref, 1.24, 1e-3)
+    assert measure.crossings(t, ready - supply / 2, 0.0)[-1] > valid
+    assert first - valid < -100e-6
+
+
+def test_ready_over_invalid_clean_wake_and_low_supply():
+    t, supply, vref, ready = ramp_with_ready_pulse()
+    clean = np.where(t > 800e-6, supply, 0.0)
+    assert measure.ready_over_invalid(t, clean, supply, vref, 1.24, 1e-3)[1] == 0.0
+    # below the supply floor no logic switches: a 'high' there is not judged
+    low = np.where((supply > 0.1) & (supply < 0.45), supply, 0.0) + clean
+    assert measure.ready_over_invalid(t, low, supply, vref, 1.24, 1e-3)[1] == 0.0
+    # a ready that falls after the clamp has pulled VREF out: the overlap is counted
+    vdd = np.full_like(t, 1.8)
+    vclamp = np.where(t < 899.995e-6, 1.24, 0.0)
+    late = np.where(t < 900.005e-6, 1.8, 0.0)
+    assert measure.ready_over_invalid(t, late, vdd, vclamp, 1.24, 1e-3)[1] > 0
+    with pytest.raises(measure.MeasureError):
+        measure.ready_over_invalid(t[:10], late, vdd, vclamp, 1.24, 1e-3)
