@@ -7,7 +7,8 @@ Prints, as 'name = number':
   ready_us        time from en rising to ready rising
   ripple_track_mv peak-to-peak vref over one whole cycle in track mode (DR-3)
   ripple_avg_mv   the same in averaging mode (DR-3)
-  residue_mv      op-amp output change over the last 0.5 us of p2, last cycle (DR-7)
+  residue_mv      op-amp output change over the 0.5 us before the S/H samples it (sh's last
+                  fall), last cycle (DR-7); after sh, supply_mon's comparator kicks oa_out
 """
 
 import os
@@ -22,7 +23,7 @@ K_HOLD = 1 / 16          # the averaging hold's weight in its steady state
 
 def figures(path, vdd, before=20e-9):
     vec = raw.vectors(path, "tran")
-    need = ["time", "v(vref)", "v(en)", "v(ready)", "v(xdut.sh)", "v(xdut.p2)", "v(xdut.oa_out)", "v(xdut.avg)"]
+    need = ["time", "v(vref)", "v(en)", "v(ready)", "v(xdut.sh)", "v(xdut.oa_out)", "v(xdut.avg)"]
     missing = [name for name in need if name not in vec]
     if missing:
         raise measure.MeasureError(f"{path} lacks {missing}")
@@ -51,9 +52,9 @@ def figures(path, vdd, before=20e-9):
             out[name] = float(np.ptp(vec["v(vref)"][window]) * 1e3)
         else:
             out[name] = float("nan")
-    p2_down = measure.crossings(t, vec["v(xdut.p2)"], half, rising=False)
-    if p2_down.size:
-        end = p2_down[-1] - before
+    sh_down = measure.crossings(t, vec["v(xdut.sh)"], half, rising=False)
+    if sh_down.size:
+        end = sh_down[-1] - before
         out["residue_mv"] = float((np.interp(end, t, vec["v(xdut.oa_out)"]) - np.interp(end - 0.5e-6, t, vec["v(xdut.oa_out)"])) * 1e3)
     else:
         out["residue_mv"] = float("nan")

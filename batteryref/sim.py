@@ -2,15 +2,17 @@
 
     python -m batteryref.sim held --corner tt
 
-Runs in build/sim/<bench>/<corner>/ (one run folder, one ngspice thread). For the held bench it
-also reads the raw file and prints the held VREF at the end of the hold phase and the ready time.
-Passives stay at the kit's nominal values here; the sign-off run swaps in their corners.
+Runs in build/sim/<bench>/<corner>/ (one run folder, one ngspice thread). A bench with a post
+script in signoff/batteryref.toml has it run after the deck, in the run folder, as the sign-off
+runs it. Passives stay at the kit's nominal values here; the sign-off run swaps in their corners.
 """
 
 import argparse
+import os
+import subprocess
 import sys
 
-from . import held, measure, raw, run
+from . import run
 
 
 def main(argv=None):
@@ -29,12 +31,14 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
     found = run.values(log)
-    if args.bench == "held":
-        try:
-            found |= held.figures(folder / "held.raw", corner["vdd"])
-        except (raw.RawError, measure.MeasureError) as error:
-            print(f"error: held: {error}")
+    post = next((bench.get("post") for bench in run.config()["bench"] if bench["name"] == args.bench), None)
+    if post:
+        env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_CORNER": args.corner}
+        done = subprocess.run(post.split(), cwd=run.ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(done.stdout, end="")
+        if done.returncode != 0:
             return 1
+        found |= run.values(done.stdout)
     print(f"{args.bench} at {args.corner} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C; "
           f"schematic, passives nominal), run in {folder}:")
     for name, value in found.items():

@@ -9,6 +9,9 @@ Cases (benches/wake.sp takes them as .param overrides):
   ramp100     vdd ramps from 0 in 100 us with en tied high (follows vdd)
   ramp300     the same in 300 us
   ramp1000    the same in 1 ms
+  park        vdd parked 10 mV above the supply monitor's rising trip, with 20 mV of 200 kHz ripple
+  step        enabled at 1.98 V; once ready, the supply falls to 1.7 V in 1 us
+  clkhalt     enabled and ready, the clock stops (low) for 100 us and restarts
 Time zero of a case is its last en rising edge, or for a ramp vdd crossing 1.7 V (0.99 of the
 corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
 last two held values (measure.fixed_point); the last held value is printed beside it. VREF (the
@@ -52,12 +55,20 @@ CASES = {
     "ramp100": {"t_ramp": 100e-6, "t_stop": 190e-6},
     "ramp300": {"t_ramp": 300e-6, "t_stop": 390e-6},
     "ramp1000": {"t_ramp": 1000e-6, "t_stop": 1090e-6},
+    "park": {"t_en": 10.3e-6, "ripple": 0.010, "t_stop": 110e-6},
+    "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 70.5e-6, "t_stop": 130e-6},
+    "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 70.0e-6, "t_clk_on": 170.0e-6, "t_stop": 260e-6},
 }
+# The monitor's rising trip at each corner (detector bench, schematic): park sits 10 mV above it.
+TRIP_UP_V = {"tt": 1.655, "slow": 1.656, "fast": 1.643}
 WORKERS = 2             # ngspice runs side by side (one thread each); the longest cases start first
 
 
-def simulate(name, folder, header, cells):
-    extra = "".join(f".param {key}={value:.6g}\n" for key, value in CASES[name].items())
+def simulate(name, folder, header, cells, corner):
+    params = dict(CASES[name])
+    if name == "park":
+        params["v_base"] = TRIP_UP_V[corner] + 0.010
+    extra = "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
     deck = run.write_deck("wake", Path(folder) / name, header, cells, extra)
     run.ngspice(deck)
     return raw.vectors(deck.parent / "wake.raw", "tran")
@@ -89,7 +100,7 @@ def figures(vec, vdd, ramp):
     ready_at = ups[-1] if ups.size else np.nan
     lead = (first_bad if invalid > 0 else ready_at) - valid
     return {"settle": max(valid - t0, 0.0) * 1e6, "ready": (ready_at - t0) * 1e6, "lead": lead * 1e6,
-            "invalid": invalid * 1e9, "final": final, "last": held_values[-1], "bad": bad}
+            "invalid": invalid * 1e9, "final": final, "last": held_values[-1], "rises": ups.size, "bad": bad}
 
 
 def main(argv=None):
@@ -100,14 +111,16 @@ def main(argv=None):
     if args.corner:
         header, cells = run.kit_header(args.corner), run.leaf_includes()
         folder, vdd = run.ROOT / "build/sim/wake" / args.corner, run.corners()[args.corner]["vdd"]
+        corner = args.corner
     else:
         header, cells = run.signoff_parts()
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     names = args.case or list(CASES)
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             longest = sorted(names, key=lambda name: -CASES[name]["t_stop"])
-            runs = dict(zip(longest, pool.map(lambda name: simulate(name, folder, header, cells), longest)))
+            runs = dict(zip(longest, pool.map(lambda name: simulate(name, folder, header, cells, corner), longest)))
         found = {name: figures(runs[name], vdd, "t_ramp" in CASES[name]) for name in names}
     except (run.SimError, raw.RawError, measure.MeasureError) as error:
         print(f"error: wake: {error}")
@@ -115,6 +128,8 @@ def main(argv=None):
     finals = [case["final"] for case in found.values()]
     spread = (max(finals) - min(finals)) * 1e3
     for name, case in found.items():
+        if name == "park" and case["rises"] != 1:
+            case["bad"].append(f"ready rose {case['rises']} times with the supply parked near the trip")
         if spread > FINALS_MV:
             case["bad"].append(f"finals differ by {spread:.2f} mV")
         if case["bad"]:

@@ -40,11 +40,11 @@ Ravg seq_avg_s seq_avg 1k
 .tran 2n 68u 0 5n
 
 .control
-save v(vref) v(en) v(ready) v(vdd) i(Vsup) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg)
+save v(vref) v(en) v(ready) v(vdd) i(Vsup) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(xdut.mon_ok) v(xdut.coarse_ok) v(rst_n)
 run
 meas tran idd_avg avg i(Vsup) from=51u to=66u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
-write held.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg)
+write held.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(xdut.mon_ok) v(xdut.coarse_ok) v(rst_n)
 .endc
 .end

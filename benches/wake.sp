@@ -1,7 +1,9 @@
 wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake sets the case)
 * The circuit, loads and sequencer co-simulation are those of the held bench. The stimuli take
 * their shape from .params, which batteryref.wake overrides for each case:
-*   t_ramp          vdd ramps from 0 in t_ramp (0: vdd is at {vdd} from the start)
+*   t_ramp          vdd ramps from 0 in t_ramp (0: vdd is at v_base from the start)
+*   v_base          the supply's level (default {vdd}); v_after, t_step: it moves to v_after in
+*                   1 us from t_step; ripple: amplitude of a 200 kHz sine on it
 *   t_en            en rises (en is tied high, following vdd, when t_ramp > 0)
 *   t_off, t_on2    en falls, and rises again
 *   t_clk_off, t_clk_on   the clock stops (held low) and restarts
@@ -12,11 +14,13 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .include ../spice/batteryref.spice
 .param vdd=1.8
 .param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 t_stop=100u
-.param v_start={t_ramp > 0 ? 0 : vdd} en_start={t_ramp > 0 ? 1 : 0}
+.param v_base={vdd} v_after={v_base} t_step=1 ripple=0
+.param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
 .option method=gear
 .csparam t_stop={t_stop}
 
-Vsup vsup 0 PWL(0 {v_start} 1u {v_start} {1u + max(t_ramp, 1n)} {vdd})
+Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + max(t_ramp, 1n)} {v_base} {t_step} {v_base} {t_step + 1u} {v_after})
+Bsup vsup 0 V = v(vbase) + {ripple}*sin(6.283185307e5*time)
 Rsup vsup vdd 0.5
 Vclkp clkp 0 PULSE(0 1 1u 2n 2n 2.498u 5u)
 Vclkm clkm 0 PWL(0 1 {t_clk_off} 1 {t_clk_off + 2n} 0 {t_clk_on} 0 {t_clk_on + 2n} 1)

@@ -15,19 +15,22 @@
 .subckt batteryref vdd vss clk en vref ready rst_n seq_ready seq_avg vdd_seq
 * Phases, en_sync and the gated clock.
 xph vdd vss clk en nb en_sync p1 p1b p1e p1eb p2 p2b sh shb shr shrb phase_gen
-* Bias: enabled by en_sync alone (DR-10); bias_ok also carries the supply detector.
-xbias vdd vss en_sync pb nb bias_ok bias_gen
+* Bias: enabled by en_sync alone (DR-10); coarse_ok: the bias runs and vdd is above a coarse trip.
+xbias vdd vss en_sync pb nb coarse_ok bias_gen
 * Q1 (1 unit) and Q2 (8 units) fed from pb.
 xcore vdd vss pb vbe1 vbe2 ptat_core
 * Switched-capacitor amplifier: vcm tied to vbe1 (DR-1), oa_out and fb joined here.
 xamp vdd vss vbe1 vbe2 vbe1 oa_out oa_out p1 p1b p1e p1eb p2 p2b nb sc_amp
 * Sample-and-hold: track mode until avg, then averaging.
 xsh vdd vss oa_out sh shb shr shrb avg en_sync vref sample_hold
+* Supply comparator against oa_out late in p2, with hysteresis, and the clock watchdog.
+xmon vdd vss en_sync coarse_ok oa_out clk p1 p2 pb mon_ok supply_mon
 * Sequencer's power header, its reset, and the buffers and clamps on its outputs.
-xseq vdd vss en_sync bias_ok seq_ready seq_avg vdd_seq rst_n ready avg seq_switch
+xseq vdd vss en_sync mon_ok seq_ready seq_avg vdd_seq rst_n ready avg seq_switch
 Cw_en_sync en_sync vss 20f $ estimated wire load: en_sync runs to four blocks
 Cw_nb nb vss 20f $ estimated wire load: nb runs to the op-amp and phase generator
 Cw_vbe1 vbe1 vss 10f $ estimated wire load: core to amplifier
 Cw_vbe2 vbe2 vss 10f $ estimated wire load: core to amplifier
-Cw_oa_out oa_out vss 10f $ estimated wire load: amplifier to S/H
+Cw_oa_out oa_out vss 15f $ estimated wire load: amplifier to S/H and supply_mon
+Cw_mon_ok mon_ok vss 5f $ estimated wire load
 .ends batteryref

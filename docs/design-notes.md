@@ -140,3 +140,32 @@ ngspice 45, the kit's combined models), from hand runs of the named bench (passi
   between 1.7 and 1.98 V (signoff sim held --corner fast --at vdd=1.7,1.98) / not fixed yet: the
   supply detector spreads 1.44 to 1.60 V over the corners, so it cannot simply be raised at fast
   without holding the slow corner in reset at 1.7 V; a detector with less spread is the next attempt.
+
+## Supply monitor (bias_gen's coarse detector, supply_mon)
+Figures are schematic, from hand runs on 2026-12-25 with passives nominal: the 1 ms ramp of
+bias_gen and ptat_core alone (the startup bench's case (b) stretched to 1 ms), and the detector
+bench (`python -m batteryref.sim detector --corner C`).
+- bias_ok was high at vdd 1.07 to 1.23 V (tt), 1.17 to 1.32 V (slow) and 0.94 to 1.11 V (fast) on a
+  1 ms ramp, then low again up to the real trip near 1.5 V; in the whole circuit ready then pulsed
+  over a dead VREF (DR-22) / below about 1.4 V the multiplier is held by its pb diode's headroom
+  (VSG about 1.15 V at 1 uA), so its current I was 0.26 uA at 1.1 V (tt) while ir was 0.16 uA:
+  ir > I/3 passed vdd_ok and I/4 > ir/3 passed i_ok. Any ratio of two currents passes somewhere
+  when both shrink together, and the ok side of vdd_ok was the NMOS one, which still conducts at
+  low supply / vdd_ok now compares a PMOS copy of irp = (vdd - VSG)/RP, from a pb-type diode,
+  with an NMOS copy of ir/3, so that its ok side needs a PMOS's full headroom; RP is the same
+  resistor as RD, so the trip depends on thresholds only: 1.22 / 1.36 / 1.05 V at tt / slow /
+  fast, and bias_ok stays low below it on the 1 ms ramp at all three corners (one 14 us blip at
+  vdd 0.63 V at tt, where no logic on the rail switches). The precise trip is supply_mon's.
+- The first supply_mon decided at random on the staircase (ok at 60 mV below the trip, not-ok at
+  75 mV above) / three faults in turn: the evaluation clock had one inversion too many, so the
+  comparator evaluated all the time except in its window; the tap's 252 kOhm and 0.2 pF took
+  150 mV of kickback while oa_out, driven stiffly, took little, an offset of 25 to 50 mV (also
+  found by the review of the change); and a StrongARM with a strong tail decided within one
+  4.8 ns simulator step, so the step, not the inputs, chose the result / one inversion removed;
+  oa_out reaches the comparator through the same 251 kOhm and 1 pF as vdiv, so the kick is
+  common-mode; a weak tail (W 0.42 L 8) stretches the decision to about 30 ns.
+- The comparator still held 15 to 30 mV of offset that changed sign with each decision (it chattered
+  on the way down) / the SR latch hung straight on outn and outp loaded them by its own state /
+  each output drives one equal inverter, and a decision counts only while the other output is
+  back high (both dip together before the latch regenerates, which had pulsed mon_ok low for
+  20 ns): trips 1.660 V up and 1.620 V down at tt with oa_out at 1.24 V, clean.
