@@ -20,16 +20,21 @@ TOLERANCE = 1e-3
 FAIL_V = 999.0
 
 
-def levels(t, vdd, held_edges, held_values, settle=4.5e-6):
-    """(level, VREF, end time) of each level >= settle long: its last held value."""
-    steps = np.nonzero(np.abs(np.diff(vdd)) > 1e-3)[0]
-    bounds = np.concatenate(([0], steps, [t.size - 1]))
-    out = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        begin, end = t[start], t[stop]
-        inside = (held_edges > begin + settle) & (held_edges <= end)
-        if end - begin > settle and inside.any():
-            out.append((float(np.median(vdd[start + 1:stop])), float(held_values[inside][-1]), float(held_edges[inside][-1])))
+def levels(t, vdd, held_edges, held_values, count=3, step=2e-3):
+    """(level, VREF, end time) of each level that holds for at least count hold phases.
+
+    Hold phases are grouped by the supply at their end; a level's VREF is its group's last held value.
+    """
+    supply = np.interp(held_edges, t, vdd)
+    out, group = [], [0]
+    for i in range(1, supply.size + 1):
+        if i < supply.size and abs(supply[i] - supply[group[0]]) < step:
+            group.append(i)
+            continue
+        if len(group) >= count:
+            last = group[-1]
+            out.append((float(np.median(supply[group])), float(held_values[last]), float(held_edges[last])))
+        group = [i]
     return out
 
 

@@ -12,7 +12,7 @@ Cases (benches/wake.sp takes them as .param overrides):
   park        vdd parked 10 mV above the supply monitor's rising trip, with 20 mV of 200 kHz ripple
   step        enabled at 1.98 V; once ready, the supply falls to 1.7 V in 1 us
   clkhalt     enabled and ready, the clock stops (low) for 100 us and restarts
-Time zero of a case is its last en rising edge, or for a ramp vdd crossing 1.7 V (0.99 of the
+Time zero of a case is its last en rising edge (or a stopped clock's restart, where that is later), or for a ramp vdd crossing 1.7 V (0.99 of the
 corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
 last two held values (measure.fixed_point); the last held value is printed beside it. VREF (the
 S/H output, the whole waveform, not only its held values) is valid from the time after which it
@@ -59,8 +59,9 @@ CASES = {
     "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 70.5e-6, "t_stop": 130e-6},
     "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 70.0e-6, "t_clk_on": 170.0e-6, "t_stop": 260e-6},
 }
-# The monitor's rising trip at each corner (detector bench, schematic): park sits 10 mV above it.
-TRIP_UP_V = {"tt": 1.655, "slow": 1.656, "fast": 1.643}
+# The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
+# bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).
+TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
 WORKERS = 2             # ngspice runs side by side (one thread each); the longest cases start first
 
 
@@ -74,8 +75,11 @@ def simulate(name, folder, header, cells, corner):
     return raw.vectors(deck.parent / "wake.raw", "tran")
 
 
-def figures(vec, vdd, ramp):
-    """settle, ready, lead (us), invalid (ns) and the final VREF (V) of one case."""
+def figures(vec, vdd, ramp, restart=None):
+    """settle, ready, lead (us), invalid (ns) and the final VREF (V) of one case.
+
+    restart: the time a stopped clock restarts; where it comes after en, it is time zero.
+    """
     for need in ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)", "v(xdut.sh)"):
         if need not in vec:
             raise measure.MeasureError(f"the raw file lacks {need}")
@@ -85,6 +89,8 @@ def figures(vec, vdd, ramp):
         t0 = measure.crossings(t, supply, min(1.7, 0.99 * vdd))[0]
     else:
         t0 = measure.crossings(t, vec["v(en)"], half)[-1]
+    if restart is not None:
+        t0 = max(t0, restart)
     _, held_values = measure.held_values(t, vref, vec["v(xdut.sh)"], half)
     if held_values.size < 2:
         raise measure.MeasureError("fewer than two hold phases ended")
@@ -121,7 +127,7 @@ def main(argv=None):
         with ThreadPoolExecutor(WORKERS) as pool:
             longest = sorted(names, key=lambda name: -CASES[name]["t_stop"])
             runs = dict(zip(longest, pool.map(lambda name: simulate(name, folder, header, cells, corner), longest)))
-        found = {name: figures(runs[name], vdd, "t_ramp" in CASES[name]) for name in names}
+        found = {name: figures(runs[name], vdd, "t_ramp" in CASES[name], CASES[name].get("t_clk_on")) for name in names}
     except (run.SimError, raw.RawError, measure.MeasureError) as error:
         print(f"error: wake: {error}")
         return 1

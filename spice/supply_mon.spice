@@ -128,9 +128,10 @@ XOn1 setp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 
 XOp1 setp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ equal buffer on outn
 XOn2 clrp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal buffer on outp
 XOp2 clrp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ equal buffer on outp
-* The outputs dip together, sometimes the loser first, before the latch regenerates, so a decision
-* is taken only late in the window (lateb low, about 60 ns after ev) and only while the other
-* output is back high: set = setp and not clrp, clear = clrp and not setp.
+* The outputs dip together, sometimes the loser first, before the latch regenerates, and the weak
+* tail holds the result only loosely, so the edges at the window's end can flip it. A decision is
+* therefore taken only between about 45 and 70 ns into the window at tt (lateb low, stop low), and only
+* while the other output is back high: set = setp and not clrp, clear = clrp and not setp.
 XOn3 clrq clrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
 XOp3 clrq clrp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
 XOn4 setq setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
@@ -142,19 +143,28 @@ XFn2 evt evs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XFp2 evt evs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
 XFn3 lateb evt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
 XFp3 lateb evt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
-* set = nor3(setq, clrp, lateb), clear = nor3(clrq, setp, lateb)
-XSn1 set setq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XSn2 set clrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XSn3 set lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XSp1 s1 setq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS at 2x
-XSp2 s2 clrp s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
-XSp3 set lateb s2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
-XRn1 clear clrq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XRn2 clear setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XRn3 clear lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XRp1 r1 clrq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS at 2x
-XRp2 r2 setp r1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
-XRp3 clear lateb r2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
+XGn1 evg evt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 8: slow fall of evg ends the capture about 40 ns after lateb
+XGp1 evg evt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fast rise: stop clears with the window
+XCgl evg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF: the capture ends before the window does at slow (window 115 ns there)
+XGn2 stop evg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
+XGp2 stop evg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
+* set = nor4(setq, clrp, lateb, stop), clear = nor4(clrq, setp, lateb, stop)
+XSn1 set setq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XSn2 set clrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XSn3 set lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XSn4 set stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XSp1 s1 setq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS at 2x
+XSp2 s2 clrp s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
+XSp3 s3 lateb s2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
+XSp4 set stop s3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
+XRn1 clear clrq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XRn2 clear setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XRn3 clear lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XRn4 clear stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
+XRp1 r1 clrq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS at 2x
+XRp2 r2 setp r1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
+XRp3 r3 lateb r2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
+XRp4 clear stop r3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
 * ok = nor3(clear, okb, actb), okb = nor2(set, ok)
 XLp1 l1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS at 2x
 XLp2 l2 okb l1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
