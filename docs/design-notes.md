@@ -20,6 +20,34 @@ ngspice 45, the kit's combined models), from hand runs of the named bench (passi
   of res_high_po: 1.58 / 1.63 / 1.47 V at tt / slow / fast on a 1 ms ramp.
 - A bias_ok "rise" was read at t = 1 us with the injector disabled / near vdd = 0 both bias_ok and
   vdd/2 are about 0 / the startup bench raises its threshold by 0.3 V while vdd is under 0.8 V.
+- Box TC 62.4 / 58.3 / 66.9 ppm/C at tt / slow / fast (limit 75; DR-18: too little margin for
+  layout) with r = 9.6 chosen to keep VREF under 1.25 V (zero TC sat at r = 9.99, 1.263 V) /
+  the half-triode degeneration (poly 48 kOhm, XMT l=3.5) over-cancelled the multiplier's PTAT
+  rise: the bias current fell 14 % from -20 to 85 C (0.996 -> 0.859 uA at tt, x ~ -0.4 in
+  I ~ T^x), and the zero-TC VREF sits at EG + (XTI - x) VT / poly 68 kOhm and XMT l=1.75 (the
+  triode now about a quarter of the degeneration, 24 of 94 mV at tt 27 C): the current is flat
+  over temperature (0.99 / 1.01 / 1.01 uA at -20 / 27 / 85 C, tt), r stays 9.6 (N1 = 96).
+  Chosen on a DC proxy (bias_gen + ptat_core, corner passives, VBE1 + r dVBE swept -20 to 85 C;
+  it gave 63.2 / 61.2 / 67.4 ppm/C for the old bias, within 3 ppm/C of the tc bench): poly/XMT-L
+  splits 72/1.75, 84/1.0, 96/0.5 gave 31, 20, 16 ppm/C at N1 = 96, with the slow-corner current
+  falling to 0.83, 0.78, 0.72 uA (DR-11's window ends at 0.75); 68/1.75 keeps the slow-corner
+  current where it was (0.885 uA), so the op-amp's slowest corner does not move.
+  Tc bench (sign-off header and netlist, corner passives): 28.8 / 28.4 / 29.8 ppm/C at tt / slow
+  / fast (was 62.4 / 58.3 / 66.9), VREF(T) peaking near 15 C, spread 3.7 / 3.7 / 3.9 mV; held
+  residue -0.008 to -0.031 mV at every temperature. (`signoff sim ... tc` hit its 30-minute
+  time-out on a loaded machine after four or five of the seven temperatures; the rest ran through
+  batteryref.tc's held_at with the sign-off's header and netlist of the same run.)
+  Startup bench (signoff sim): bias 1.012 / 0.885 / 1.163 uA at tt / slow / fast (was 0.940 /
+  0.881 / 0.976), bias_us 1.24 / 1.24 / 1.26 us. Held bench: VREF 1.2427 / 1.2424 / 1.2381 V,
+  idd 46.9 uA at tt (was 43.8), residue -0.017 / -0.008 / -0.031 mV. Stability: pm_amplify 78.2 /
+  85.0 / 73.6 deg, pm_sample 83.5 / 89.4 / 78.9 deg. Offset shift 0.042 / 0.008 / 0.189 mV. Noise
+  (tt, 85 C) 249.4 uVrms (was 252.8). Mismatch (DC proxy only: bias_gen
+  + ptat_core at tt_mm, 27 C, VBE1 + 9.6 dVBE, 40 seeds each): sigma 2.68 mV against 2.89 mV for
+  the old bias (bias current sigma 8.0 against 9.3 %); the core's mirrors are untouched.
+  Side effect: the supply detector's trip follows the multiplier current (vdd = VGS + RD I/3):
+  on the startup bench's 100 us ramp bias_ok now rises at vdd 1.626 / 1.612 / 1.620 V at tt /
+  slow / fast (was 1.548 / 1.602 / 1.437), still below the 1.666 V where that bench starts
+  counting; the trip figures in bias_gen's header (1 ms ramp) are from before this change.
 
 ## Switched-capacitor amplifier (opamp, sc_switches, cap_array, sc_amp)
 - A0 92 dB left the p2 loop near DR-5's 70 dB void limit / stage-2 gds (L=4 NMOS, L=2 PMOS load at
