@@ -41,9 +41,10 @@ ngspice 45, the kit's combined models), from hand runs of the named bench (passi
   0.881 / 0.976), bias_us 1.24 / 1.24 / 1.26 us. Held bench: VREF 1.2427 / 1.2424 / 1.2381 V,
   idd 46.9 uA at tt (was 43.8), residue -0.017 / -0.008 / -0.031 mV. Stability: pm_amplify 78.2 /
   85.0 / 73.6 deg, pm_sample 83.5 / 89.4 / 78.9 deg. Offset shift 0.042 / 0.008 / 0.189 mV. Noise
-  (tt, 85 C) 249.4 uVrms (was 252.8). Mismatch (DC proxy only: bias_gen
-  + ptat_core at tt_mm, 27 C, VBE1 + 9.6 dVBE, 40 seeds each): sigma 2.68 mV against 2.89 mV for
-  the old bias (bias current sigma 8.0 against 9.3 %); the core's mirrors are untouched.
+  (tt, 85 C) 249.4 uVrms (was 252.8). Mismatch (signoff sim held, tt, 30
+  samples): vref_sigma 3.08 mV (was 3.16), samples 1.2383 to 1.2514 V, idd 40.7 to 56.1 uA; a DC
+  proxy (bias_gen + ptat_core at tt_mm, VBE1 + 9.6 dVBE, 40 seeds each) gave 2.68 mV against
+  2.89 mV for the old bias, bias current sigma 8.0 against 9.3 %.
   Side effect: the supply detector's trip follows the multiplier current (vdd = VGS + RD I/3):
   on the startup bench's 100 us ramp bias_ok now rises at vdd 1.626 / 1.612 / 1.620 V at tt /
   slow / fast (was 1.548 / 1.602 / 1.437), still below the 1.666 V where that bench starts
