@@ -45,11 +45,8 @@ ngspice 45, the kit's combined models), from hand runs of the named bench (passi
   samples): vref_sigma 3.08 mV (was 3.16), samples 1.2383 to 1.2514 V, idd 40.7 to 56.1 uA; a DC
   proxy (bias_gen + ptat_core at tt_mm, VBE1 + 9.6 dVBE, 40 seeds each) gave 2.68 mV against
   2.89 mV for the old bias, bias current sigma 8.0 against 9.3 %.
-  Side effect: the supply detector's trip follows the multiplier current (vdd = VGS + RD I/3):
-  on the startup bench's 100 us ramp bias_ok now rises at vdd 1.626 / 1.612 / 1.620 V at tt /
-  slow / fast (was 1.548 / 1.602 / 1.437), still below the 1.666 V where that bench starts
-  counting; the trip figures in bias_gen's header (1 ms ramp) are from before this change.
-
+  These runs used the earlier supply detector (bias_ok from ir against I/3), whose trip followed
+  the multiplier current; that detector was replaced the same day (section Supply monitor).
 ## Switched-capacitor amplifier (opamp, sc_switches, cap_array, sc_amp)
 - A0 92 dB left the p2 loop near DR-5's 70 dB void limit / stage-2 gds (L=4 NMOS, L=2 PMOS load at
   1.25 V) / NMOS cascode over the second stage and W=8 L=4 PMOS units: A0 110 dB, p2
