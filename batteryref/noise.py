@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 circuit is frozen in each phase by DC phase levels (benches/noise_p1.sp, benches/noise_p2.sp) and
 its noise is put together by hand from these terms (T in kelvin, k_B Boltzmann's constant):
 
-  p1       (1 + r) * sqrt(int_1k^1G S_q df)      r = C1/C2 from spice/cap_array.spice
+  p1       (1 + r) * sqrt(int_1k^1G S_q df)      r = C1/C2 of cap_array in the netlist
            S_q: density of q = (C1 (x - pa) + C2 (x - pb)) / (C1 + C2) in the p1 state, the
            charge that freezes on C1 + C2 when Sfb opens (over C1 + C2); in p2 it reaches the output
            times (C1 + C2)/C2 = 1 + r. (With both plates on vbe1 this is nearly v(x) - v(vbe1);
@@ -18,10 +18,10 @@ its noise is put together by hand from these terms (T in kelvin, k_B Boltzmann's
            variance that the averaging below treats like the other terms. (kT/(Cs + Ch + Cload),
            the plan's hand figure for this term, is printed as noise_ktc_share_plan_uv.)
   sample   sqrt(p1^2 + p2^2 + ktc_cs^2 + ktc_share^2), one cycle's sample, terms uncorrelated.
-  white    sample * sqrt(k/(2 - k)), k = Cs/(Cs + Ch + Cload), read from the netlist (about 1/16
-           as drawn): the averaging S/H is v[n] = (1 - k) v[n-1] + k s[n]; uncorrelated samples
-           of variance s^2 leave s^2 k^2/(1 - (1 - k)^2) = s^2 k/(2 - k) on the held output
-           (divides by 3.9 at k = 1/8, by 5.6 at k = 1/16).
+  white    sample * sqrt(k/(2 - k)), k = Cs/(Cs + Ch + Cload) of the last gear, read from the
+           netlist (1/16 as drawn): the averaging S/H is v[n] = (1 - k) v[n-1] + k s[n];
+           uncorrelated samples of variance s^2 leave s^2 k^2/(1 - (1 - k)^2) = s^2 k/(2 - k) on
+           the held output (divides by 3.9 at k = 1/8, by 5.6 at k = 1/16).
   flicker  sqrt(int_1^1k S_out,core df), the p2 output density of every device outside the op-amp
            (core, bias, switches, S/H): auto-zero does not remove it, and it is slower than the
            average's time constant (1/k cycles, 40 to 80 us: a corner near 2 to 4 kHz), so it reaches
@@ -29,15 +29,30 @@ its noise is put together by hand from these terms (T in kelvin, k_B Boltzmann's
   flicker_opamp  the op-amp's own devices over the same band: auto-zero stores it on C1 + C2 in
            p1 and subtracts it in p2 (a residue 2 sin(pi f Td) <= 0.016 below 1 kHz, Td ~2.5 us), so
            it is printed and left out of the total.
-  vn       sqrt(white^2 + flicker^2), printed last as vn_uvrms.
+  vn       sqrt(white^2 + flicker^2), the steady figure, printed last as vn_uvrms.
+
+After a wake the held output is noisier than vn until the average has converged. The same terms
+give it cycle by cycle, following the sequencer's counts (the parameter defaults of
+rtl/sequencer.sv: N_READY, N_AVG, N_GEAR1 to N_GEAR3, in rising clock edges after reset) and the
+S/H's Cs bank (the units on cs, and on cs_g1 to cs_g3, which gear lines 1 to 3 drop in turn):
+  track    p1^2 + p2^2 + k_B T/(Ch + Cload): before N_AVG each cycle's sample is the held value.
+  v[n]     (1 - k)^2 v[n-1] + k^2 (p1^2 + p2^2 + ktc_cs^2 + ktc_share^2), from N_AVG on, with the
+           k and the kT/C terms of the gear that count n has reached.
+  vn_ready_uvrms      sqrt(v + flicker^2) held when ready rises (after cycle N_READY - 1).
+  vn_cycle<N>_uvrms   the same after the N-th averaging cycle (N = 1 to 32).
+The p2 term is the last gear's (one Cs unit on oa_out) in every cycle; the earlier gears load
+oa_out with more of the bank, and their own p2 term is not run.
 
 Conservative on purpose: the p1 and p2 terms are summed as uncorrelated, though below ~50 kHz
 their op-amp parts are largely the same noise that auto-zero cancels; the 1 kHz to 1 GHz band is
 averaged as if white. The noise of the vbe nodes (core, decoupling) is in the p2 term (.noise sees
 it); the bench's DC-path resistors in p2 are noiseless.
-Capacitances are read from the netlist text (MIM: 2 fF/um2 x (W + 0.15)(L + 0.15), the kit's
-nominal model; plain C elements by value): Cs and Ch inside sample_hold, Cload from
-benches/noise_p2.sp, C1 and C2 units in cap_array. A deck that does not run, a raw file that does
+Capacitances are read from the netlist that the decks simulate, the one the sign-off hands the
+bench ($SIGNOFF_NETLIST) or the leaf includes of a hand run (MIM: 2 fF/um2 x (W + 0.15)(L + 0.15)
+times m, the kit's nominal model; plain C elements by value, so extracted wiring between the
+same nodes counts): the Cs bank and Ch inside sample_hold, Cload from benches/noise_p2.sp, C1 (x
+to pa) and C2 (x to pb) in cap_array. The decks get C1 and C2 from here (the charge probe and the
+compensated resistors). A deck that does not run, a raw file that does
 not read, a device sum that does not match the total, a negative or non-finite term, a silent poly
 resistor, or a DC point off the rails fails the bench (exit 1, a line starting 'error:').
 
@@ -62,6 +77,7 @@ MIM_DW = 0.15           # um added to W and L (sw_cap_mim_dw)
 F_LO, F_SPLIT, F_HI = 1.0, 1e3, 1e9
 OPAMP = "xoa"           # the op-amp's instance in both decks
 TOTAL_MATCH = 0.02      # our integral against ngspice's onoise_total
+CYCLES = 32             # averaging cycles printed after avg rises
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -156,11 +172,12 @@ def capacitors(lines):
         words = line.split()
         low = line.lower()
         if words[0][0] in "xX" and "cap_mim_m3" in low:
-            size = dict(re.findall(r"(?i)\b([wl])\s*=\s*([^\s]+)", line))
+            size = dict(re.findall(r"(?i)(?<![\w.])(w|l|m|mult)\s*=\s*([^\s]+)", line))
             size = {key.lower(): value(number) for key, number in size.items()}
-            if set(size) != {"w", "l"}:
+            if not {"w", "l"} <= set(size):
                 raise NoiseError(f"MIM capacitor without W and L: {line}")
-            farads = MIM_CA * (size["w"] + MIM_DW) * (size["l"] + MIM_DW)
+            copies = size.get("m", 1.0) * size.get("mult", 1.0)
+            farads = copies * MIM_CA * (size["w"] + MIM_DW) * (size["l"] + MIM_DW)
             caps.append((words[1].lower(), words[2].lower(), farads, size["w"], size["l"]))
         elif words[0][0] in "cC" and len(words) >= 4:
             caps.append((words[1].lower(), words[2].lower(), value(words[3]), None, None))
@@ -173,24 +190,86 @@ def on_node(caps, node):
     return sum(c for c, _ in mine) if any(w is not None for _, w in mine) else 0.0
 
 
+def between(caps, one, other):
+    """Capacitance between two nodes, MIM and plain; 0 unless a MIM capacitor is among it."""
+    mine = [(c, w) for a, b, c, w, _ in caps if {a, b} == {one, other}]
+    return sum(c for c, _ in mine) if any(w is not None for _, w in mine) else 0.0
+
+
+def selected_by(lines, group, gate):
+    """True if a MOS among the element lines joins cs to group with its gate on the given line."""
+    for words in (line.lower().split() for line in lines):
+        if words[0][0] == "x" and len(words) > 5 and "fet" in words[5]:
+            if {words[1], words[3]} == {"cs", group} and words[2] == gate:
+                return True
+    return False
+
+
 def circuit_values(netlist, bench_text):
-    """Cs, Ch (sample_hold), Cload (the bench), C1, C2, unit counts n1, n2 (cap_array); checked."""
-    sh = capacitors(subckt(netlist, "sample_hold"))
-    cs, ch = on_node(sh, "cs"), on_node(sh, "vref")
+    """Cs of each gear, Ch (sample_hold), Cload (the bench), C1, C2 (cap_array); checked.
+
+    The S/H's bank: units on cs are always on; the units on cs_gN are on cs while gear line N is
+    low. cs[j] is the Cs of gear j (j gear lines high, 0 to 3).
+    """
+    lines = subckt(netlist, "sample_hold")
+    sh = capacitors(lines)
+    ch, always = on_node(sh, "vref"), on_node(sh, "cs")
+    groups = [on_node(sh, f"cs_g{n}") for n in (1, 2, 3)]
+    for n, group in enumerate(groups, 1):
+        if group <= 0 or not selected_by(lines, f"cs_g{n}", f"gear{n}"):
+            raise NoiseError(f"no Cs group cs_g{n} selected onto cs by gear{n} in sample_hold")
     load = [c for c in capacitors([line for line in bench_text.split("\n") if line.lower().startswith("xcload")])]
     if len(load) != 1:
         raise NoiseError("the bench has no single XCload (the 2 pF load)")
     arr = capacitors(subckt(netlist, "cap_array"))
-    c1 = [c for c in arr if {c[0], c[1]} == {"x", "pa"}]
-    c2 = [c for c in arr if {c[0], c[1]} == {"x", "pb"}]
-    if cs <= 0 or ch <= 0 or not c1 or not c2:
-        raise NoiseError(f"capacitors not found: Cs {cs}, Ch {ch}, {len(c1)} C1 units, {len(c2)} C2 units")
-    if len({(w, l) for *_, w, l in c1 + c2}) != 1:
-        raise NoiseError("C1 and C2 units differ in size: the bench's R1 C1 = R2 C2 assumes equal units")
-    out = {"cs": cs, "ch": ch, "cload": load[0][2], "c1": sum(c[2] for c in c1), "c2": sum(c[2] for c in c2),
-           "n1": len(c1), "n2": len(c2)}
-    out["r"] = out["c1"] / out["c2"]
-    out["k"] = cs / (cs + ch + out["cload"])
+    c1, c2 = between(arr, "x", "pa"), between(arr, "x", "pb")
+    if always <= 0 or ch <= 0 or c1 <= 0 or c2 <= 0:
+        raise NoiseError(f"capacitors not found: Cs {always}, Ch {ch}, C1 {c1}, C2 {c2}")
+    cs = [always + sum(groups[j:]) for j in range(4)]
+    out = {"cs": cs[3], "cs_gears": cs, "ch": ch, "cload": load[0][2], "c1": c1, "c2": c2, "r": c1 / c2}
+    out["k_gears"] = [c / (c + ch + out["cload"]) for c in cs]
+    out["k"] = out["k_gears"][3]
+    return out
+
+
+# ---- the sequencer's schedule
+
+SCHEDULE = ("N_READY", "N_AVG", "N_GEAR1", "N_GEAR2", "N_GEAR3")
+
+
+def schedule(rtl):
+    """The sequencer's counts (rising clock edges after reset) from its parameter defaults."""
+    header = re.search(r"(?s)\bmodule\s+sequencer\b\s*#\s*\((.*?)\)\s*\(", rtl)
+    if not header:
+        raise NoiseError("no parameter list of module sequencer in the RTL")
+    found = {name: int(number) for name, number in re.findall(r"\b(N_\w+)\s*=\s*(\d+)", header[1])}
+    missing = [name for name in SCHEDULE if name not in found]
+    if missing:
+        raise NoiseError(f"the sequencer's RTL sets no {missing}")
+    counts = [found[name] for name in SCHEDULE]
+    if min(counts) < 1 or not found["N_AVG"] <= found["N_GEAR1"] <= found["N_GEAR2"] <= found["N_GEAR3"]:
+        raise NoiseError(f"the sequencer's counts are out of order: {found}")
+    return found
+
+
+def held_variances(track, sample, k_gears, counts, cycles):
+    """Held variance after each clock cycle of a wake, from count 1 on.
+
+    Cycle n (count n) samples once. Before N_AVG the hold node tracks: its variance is one track-mode
+    sample's. From N_AVG on each cycle shares: v[n] = (1 - k)^2 v[n-1] + k^2 s, with the k and the
+    sample variance s of the gear that the count has reached. Returns [(count, avg, variance)].
+    """
+    out, var = [], 0.0
+    for n in range(1, counts["N_AVG"] + cycles):
+        if n < counts["N_AVG"]:
+            var = track
+        else:
+            gear = sum(n >= counts[f"N_GEAR{g}"] for g in (1, 2, 3))
+            k = k_gears[gear]
+            if not 0 < k <= 1:
+                raise NoiseError(f"averaging weight {k} is not in (0, 1]")
+            var = (1 - k) ** 2 * var + k * k * sample[gear]
+        out.append((n, n >= counts["N_AVG"], var))
     return out
 
 
@@ -250,7 +329,8 @@ def estimate(header, cells, folder, temp, vdd, netlist, add_temp=False):
     """Every figure, in a dict. temp (C) sets kT; add_temp appends a .temp that overrides the header's."""
     bench_p2 = (run.ROOT / "benches/noise_p2.sp").read_text()
     cv = circuit_values(netlist, bench_p2)
-    extra = f".param n1={cv['n1']}\n.param n2={cv['n2']}\n" + (f".temp {temp:g}\n" if add_temp else "")
+    counts = schedule((run.ROOT / "rtl/sequencer.sv").read_text())
+    extra = f".param c1={cv['c1']:.6e}\n.param c2={cv['c2']:.6e}\n" + (f".temp {temp:g}\n" if add_temp else "")
     fig = {}
     p1, dir1 = simulate("noise_p1", Path(folder) / "p1", header, cells, extra,
                         ["out_dc_p1_v", "dvbe_p1_mv", "onoise_p1_q_uv", "onoise_p1_x_uv", "onoise_p1_diff_uv"])
@@ -278,7 +358,7 @@ def estimate(header, cells, folder, temp, vdd, netlist, add_temp=False):
     opamp = of(dev2, [OPAMP])
     if opamp is None or not others:
         raise NoiseError("no op-amp devices, or nothing else, among the p2 contributions")
-    s1 = of(devcs, [r"xsh\.xs1[np]"])
+    s1 = of(devcs, [r"xsh\.x[sd]1[np]\w*"])
     if s1 is None:
         raise NoiseError("no contribution of the S/H's S1 at v(cs, oa_out)")
 
@@ -297,6 +377,17 @@ def estimate(header, cells, folder, temp, vdd, netlist, add_temp=False):
         raise NoiseError(f"S1's simulated kT/Cs {math.sqrt(ktc_cs_sim) * 1e6:.1f} uV is far from "
                          f"the hand value {math.sqrt(terms['ktc_cs']) * 1e6:.1f} uV")
 
+    # the wake: track-mode samples, then the gears, each figure with the flicker added
+    chl = cv["ch"] + cv["cload"]
+    track = terms["p1"] + terms["p2"] + kt_c(temp, chl)
+    per_gear = []
+    for cs in cv["cs_gears"]:
+        gear = sh_terms(temp, cs, cv["ch"], cv["cload"])
+        per_gear.append(terms["p1"] + terms["p2"] + gear["ktc_cs"] + gear["ktc_share"])
+    wake = held_variances(track, per_gear, cv["k_gears"], counts, CYCLES)
+    at_ready = next(var for n, _, var in wake if n == counts["N_READY"] - 1) if counts["N_READY"] > 1 else track
+    averaged = [var for _, shared, var in wake if shared]
+
     uv = lambda var: math.sqrt(var) * 1e6
     fig["noise_cs_pf"] = cv["cs"] * 1e12
     fig["noise_chl_pf"] = (cv["ch"] + cv["cload"]) * 1e12
@@ -312,6 +403,12 @@ def estimate(header, cells, folder, temp, vdd, netlist, add_temp=False):
     fig["noise_white_uv"] = uv(white)
     fig["noise_flicker_opamp_uv"] = uv(flicker_opamp)
     fig["noise_flicker_uv"] = uv(flicker)
+    for gear, k in enumerate(cv["k_gears"]):
+        fig[f"noise_gear{gear}_k"] = k
+    fig["noise_track_uv"] = uv(track)
+    fig["vn_ready_uvrms"] = uv(at_ready + flicker)
+    for cycle, var in enumerate(averaged[:CYCLES], 1):
+        fig[f"vn_cycle{cycle}_uvrms"] = uv(var + flicker)
     fig["vn_uvrms"] = uv(vn)
     return fig
 
@@ -330,7 +427,7 @@ def main(argv=None):
             folder, vdd, netlist = run.ROOT / "build/sim/noise" / tag, corner["vdd"], expand(cells)
         else:
             header, cells = run.signoff_parts()
-            folder, vdd, netlist = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), cells
+            folder, vdd, netlist = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), expand(cells)
             temp = float(os.environ["SIGNOFF_TEMP"])
         fig = estimate(header, cells, folder, temp, vdd, netlist, add_temp=args.temp is not None)
     except (run.SimError, raw.RawError, NoiseError, KeyError, OSError) as error:

@@ -21,15 +21,12 @@ noise_p1: output noise of the SC amplifier held in the auto-zero state (p1), for
 * integration of the raw files against. Writes noise_p1_q.raw, noise_p1_diff.raw, noise_p1_x.raw
 * (the noise1 plots: frequency, onoise_spectrum and each device's contribution).
 .param vdd=1.8
-* C1 and C2 units in spice/cap_array.spice (noise.py passes the counts it reads there).
-.param n1=96
-.param n2=10
-.include ../spice/bias_gen.spice
-.include ../spice/ptat_core.spice
-.include ../spice/opamp.spice
-.include ../spice/sc_switches.spice
-.include ../spice/cap_array.spice
-.include ../spice/sample_hold.spice
+* The leaf blocks come from the netlist that the run supplies ($SIGNOFF_NETLIST, or the leaf
+* includes that batteryref.run writes); the deck includes none of its own, so that a drawn and
+* extracted block is what it simulates. C1 and C2 (farads) are passed by noise.py, which reads
+* them in that same netlist; the values below are defaults only.
+.param c1=9.8e-12
+.param c2=1.02e-12
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -50,10 +47,11 @@ Xca x pa pb vss cap_array
 Cw_fb oa_out vss 10f $ estimated wire load, as in sc_amp
 
 * ---- probe (reads voltages, drives nothing): the charge frozen at x when Sfb opens, over C1 + C2
-Bq q 0 V = ({n1}*(v(x) - v(pa)) + {n2}*(v(x) - v(pb)))/({n1} + {n2})
+Bq q 0 V = ({c1}*(v(x) - v(pa)) + {c2}*(v(x) - v(pb)))/({c1} + {c2})
 
 * ---- next stage: the sample-and-hold and its 2 pF load
-Xsh vdd vss oa_out sh shb shr shrb avg en vref sample_hold
+* gear lines on avg (high): one Cs unit, the last gear (k = 1/16) that vn_uvrms judges
+Xsh vdd vss oa_out sh shb shr shrb avg avg avg avg en vref sample_hold
 XCload vref vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF: the ADC reference buffer's input
 
 * ---- static p1 levels through 1 kOhm

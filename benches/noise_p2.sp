@@ -20,16 +20,13 @@ noise_p2: output noise of the SC amplifier held in the amplify state (p2), for t
 * Writes noise_p2.raw and noise_p2_cs.raw (the noise1 plots: frequency, onoise_spectrum and each
 * device's contribution).
 .param vdd=1.8
-* C1 and C2 units in spice/cap_array.spice (noise.py passes the counts it reads there).
-.param n1=96
-.param n2=10
+* The leaf blocks come from the netlist that the run supplies ($SIGNOFF_NETLIST, or the leaf
+* includes that batteryref.run writes); the deck includes none of its own, so that a drawn and
+* extracted block is what it simulates. C1 and C2 (farads) are passed by noise.py, which reads
+* them in that same netlist; the values below are defaults only.
+.param c1=9.8e-12
+.param c2=1.02e-12
 .param r1=1e6
-.include ../spice/bias_gen.spice
-.include ../spice/ptat_core.spice
-.include ../spice/opamp.spice
-.include ../spice/sc_switches.spice
-.include ../spice/cap_array.spice
-.include ../spice/sample_hold.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -51,10 +48,11 @@ Cw_fb oa_out vss 10f $ estimated wire load, as in sc_amp
 
 * ---- compensated DC path across C1 and C2 (bench parts, noiseless): R1 C1 = R2 C2
 R1 x pa {r1} noisy=0
-R2 x pb {r1*n1/n2} noisy=0
+R2 x pb {r1*c1/c2} noisy=0
 
 * ---- next stage: the sample-and-hold and its 2 pF load
-Xsh vdd vss oa_out sh shb shr shrb avg en vref sample_hold
+* gear lines on avg (high): one Cs unit, the last gear (k = 1/16) that vn_uvrms judges
+Xsh vdd vss oa_out sh shb shr shrb avg avg avg avg en vref sample_hold
 XCload vref vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF: the ADC reference buffer's input
 
 * ---- static p2 levels (late in p2, sh high) through 1 kOhm

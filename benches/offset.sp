@@ -56,7 +56,8 @@ Xbias0 vdd vss en pb0 nb0 ok0 bias_gen
 Xcore0 vdd vss pb0 vbe1_0 vbe2_0 ptat_core
 Vos0 vcm0 vbe1_0 dc 0
 Xamp0 vdd vss vbe1_0 vbe2_0 vcm0 oa0 oa0 p1 p1b p1e p1eb p2 p2b nb0 sc_amp
-Xsh0 vdd vss oa0 sh shb shr shrb avg en vref0 sample_hold
+* gear lines on avg (low): the whole Cs bank samples during sh, as in track mode
+Xsh0 vdd vss oa0 sh shb shr shrb avg avg avg avg en vref0 sample_hold
 XCl0 vref0 vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF: the ADC reference buffer's input
 
 * ---- copy p: +20 mV in series with the + gate
@@ -64,7 +65,7 @@ Xbiasp vdd vss en pbp nbp okp bias_gen
 Xcorep vdd vss pbp vbe1_p vbe2_p ptat_core
 Vosp vcmp vbe1_p dc 20m
 Xampp vdd vss vbe1_p vbe2_p vcmp oap oap p1 p1b p1e p1eb p2 p2b nbp sc_amp
-Xshp vdd vss oap sh shb shr shrb avg en vrefp sample_hold
+Xshp vdd vss oap sh shb shr shrb avg avg avg avg en vrefp sample_hold
 XClp vrefp vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF load
 
 * ---- copy n: -20 mV in series with the + gate
@@ -72,7 +73,7 @@ Xbiasn vdd vss en pbn nbn okn bias_gen
 Xcoren vdd vss pbn vbe1_n vbe2_n ptat_core
 Vosn vcmn vbe1_n dc -20m
 Xampn vdd vss vbe1_n vbe2_n vcmn oan oan p1 p1b p1e p1eb p2 p2b nbn sc_amp
-Xshn vdd vss oan sh shb shr shrb avg en vrefn sample_hold
+Xshn vdd vss oan sh shb shr shrb avg avg avg avg en vrefn sample_hold
 XCln vrefn vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF load
 
 .control

@@ -3,13 +3,15 @@ seq_cosim: phase_gen, seq_switch and the co-simulated sequencer (Icarus through 
 * with 2 ns edges through 1 kOhm. nb: 1 uA into a W 1 L 2 bias diode from 12 us (a bias_gen
 * stand-in, nb at vss before). The sequencer (rtl/sequencer.sv, compiled to
 * build/rtl/sequencer.vvp) runs in Icarus: one input vector [clk rst_n] through adc_bridge, one
-* output vector [ready avg] through dac_bridge, 1 kOhm and the clamped buffers of seq_switch.
-* Bridge edges and thresholds are set explicitly. Each phase is loaded by 50 fF of kit MIM, ready and
-* avg by 50 fF, the sequencer's domain vdd_seq by 1 pF and 10 MOhm (a stand-in for its cells).
-* Prints ready_us and avg_us (ready and avg crossing vdd/2, from en crossing vdd/2), rst_n_us,
-* ready_early_max_v (ready's highest level before rst_n rises), nonoverlap_ns, sh_to_p2_ns,
-* p1e_lead_ns (in the cycle after 30 us), idd_na (mean supply current over one whole clock
-* period before en, 3 to 8 us), vdd_seq_off_v (the domain's supply before en) and vdd_seq_on_v (at 40 us).
+* output vector [ready avg gear1 gear2 gear3] through dac_bridge, 1 kOhm and the clamped buffers
+* of seq_switch. Bridge edges and thresholds are set explicitly. Each phase is loaded by 50 fF of
+* kit MIM, ready and avg by 50 fF, each gear line by 20 fF, the sequencer's domain vdd_seq by 1 pF
+* and 10 MOhm (a stand-in for its cells).
+* Prints ready_us, avg_us, gear1_us, gear2_us and gear3_us (each crossing vdd/2, from en crossing
+* vdd/2), rst_n_us, ready_early_max_v and gear_early_max_v (ready's and gear1's highest level
+* before rst_n rises), nonoverlap_ns, sh_to_p2_ns, p1e_lead_ns (in the cycle after 30 us), idd_na
+* (mean supply current over one whole clock period before en, 3 to 8 us), vdd_seq_off_v (the
+* domain's supply before en) and vdd_seq_on_v (at 40 us).
 .include ../spice/phase_gen.spice
 .include ../spice/seq_switch.spice
 .param vdd=1.8
@@ -37,27 +39,34 @@ XC8 shb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC9 shr 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC10 shrb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-Xss vdd 0 en_sync bias_ok seq_ready seq_avg vdd_seq rst_n ready avg seq_switch
+Xss vdd 0 en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
++ gear1 gear2 gear3 seq_switch
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * stand-in for the sequencer cells' own current (0.18 uA on); lets vdd_seq fall while the header is off
 Rseq vdd_seq 0 10meg
 XCrdy ready 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCavg avg 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCg1 gear1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCg2 gear2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCg3 gear3 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * the sequencer: inputs read at vdd/2 (no unknown band, so an edge is one event), outputs with 2 ns edges
 Aadc [clk rst_n] [dclk drst] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-Aseq [dclk drst] [drdy davg] seq_rtl
+Aseq [dclk drst] [drdy davg dg1 dg2 dg3] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
-Adac [drdy davg] [seq_ready_s seq_avg_s] seq_out
+Adac [drdy davg dg1 dg2 dg3] [seq_ready_s seq_avg_s seq_gear1_s seq_gear2_s seq_gear3_s] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 Rrdy seq_ready_s seq_ready 1k
 Ravg seq_avg_s seq_avg 1k
+Rg1 seq_gear1_s seq_gear1 1k
+Rg2 seq_gear2_s seq_gear2 1k
+Rg3 seq_gear3_s seq_gear3 1k
 
-.tran 0.5n 62u 0 2n
+.tran 0.5n 72u 0 2n
 
 .control
-save i(Vdd) v(vdd) v(en) v(en_sync) v(rst_n) v(ready) v(avg) v(seq_ready) v(vdd_seq) v(p1) v(p1e) v(p2) v(sh)
+save i(Vdd) v(vdd) v(en) v(en_sync) v(rst_n) v(ready) v(avg) v(gear1) v(gear2) v(gear3) v(seq_ready) v(vdd_seq) v(p1) v(p1e) v(p2) v(sh)
 run
 let vh = mean(v(vdd))/2
 meas tran idd_avg avg i(Vdd) from=3u to=8u
@@ -65,6 +74,10 @@ meas tran t_en when v(en)=$&vh rise=1
 meas tran t_rst when v(rst_n)=$&vh rise=1
 meas tran t_rdy when v(ready)=$&vh rise=1
 meas tran t_avg when v(avg)=$&vh rise=1
+meas tran t_g1 when v(gear1)=$&vh rise=1
+meas tran t_g2 when v(gear2)=$&vh rise=1
+meas tran t_g3 when v(gear3)=$&vh rise=1
+meas tran gear_early_max max v(gear1) from=0 to=$&t_rst
 meas tran rdy_early max v(ready) from=0 to=$&t_rst
 meas tran vseq_off avg v(vdd_seq) from=1u to=9u
 meas tran vseq_on find v(vdd_seq) at=40u
@@ -77,6 +90,10 @@ meas tran p1r when v(p1)=$&vh rise=1 from=30u
 let idd_na = -idd_avg*1e9
 let ready_us = (t_rdy - t_en)*1e6
 let avg_us = (t_avg - t_en)*1e6
+let gear1_us = (t_g1 - t_en)*1e6
+let gear2_us = (t_g2 - t_en)*1e6
+let gear3_us = (t_g3 - t_en)*1e6
+let gear_early_max_v = gear_early_max
 let rst_n_us = (t_rst - t_en)*1e6
 let ready_early_max_v = rdy_early
 let vdd_seq_off_v = vseq_off
@@ -91,6 +108,10 @@ let sh_to_p2_ns = (p2f - sh_f)*1e9
 let p1e_lead_ns = (p1f - p1ef)*1e9
 echo "ready_us = $&ready_us"
 echo "avg_us = $&avg_us"
+echo "gear1_us = $&gear1_us"
+echo "gear2_us = $&gear2_us"
+echo "gear3_us = $&gear3_us"
+echo "gear_early_max_v = $&gear_early_max_v"
 echo "rst_n_us = $&rst_n_us"
 echo "ready_early_max_v = $&ready_early_max_v"
 echo "nonoverlap_ns = $&nonoverlap_ns"

@@ -58,7 +58,8 @@ R1 x pa {r1}
 R2 x pb {r1*n1/10}
 
 * ---- next stage: the sample-and-hold and its 2 pF load
-Xsh vdd vss oa_out sh shb shr shrb avg en vref sample_hold
+* gear lines on avg (low): the whole Cs bank samples during sh, as in track mode
+Xsh vdd vss oa_out sh shb shr shrb avg avg avg avg en vref sample_hold
 XCload vref vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF: the ADC reference buffer's input
 
 * ---- static phase levels through 1 kOhm

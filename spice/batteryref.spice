@@ -10,9 +10,9 @@
 *   vref      held reference, about 1.2 V, loaded outside by the ADC buffer's 2 pF
 *   ready     high once the sequencer has counted the wake-up cycles
 *   rst_n     to the co-simulated sequencer: its asynchronous reset, en_sync & bias_ok
-*   seq_ready, seq_avg   from the co-simulated sequencer (analog nodes out of its bridges)
+*   seq_ready, seq_avg, seq_gear1..3   from the co-simulated sequencer (analog nodes out of its bridges)
 *   vdd_seq   the sequencer's supply, switched by the header in seq_switch (DR-9)
-.subckt batteryref vdd vss clk en vref ready rst_n seq_ready seq_avg vdd_seq
+.subckt batteryref vdd vss clk en vref ready rst_n seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq
 * Phases, en_sync and the gated clock.
 xph vdd vss clk en nb en_sync p1 p1b p1e p1eb p2 p2b sh shb shr shrb phase_gen
 * Bias: enabled by en_sync alone (DR-10); bias_ok also carries the supply detector.
@@ -21,10 +21,11 @@ xbias vdd vss en_sync pb nb bias_ok bias_gen
 xcore vdd vss pb vbe1 vbe2 ptat_core
 * Switched-capacitor amplifier: vcm tied to vbe1 (DR-1), oa_out and fb joined here.
 xamp vdd vss vbe1 vbe2 vbe1 oa_out oa_out p1 p1b p1e p1eb p2 p2b nb sc_amp
-* Sample-and-hold: track mode until avg, then averaging.
-xsh vdd vss oa_out sh shb shr shrb avg en_sync vref sample_hold
+* Sample-and-hold: track mode until avg, then averaging, its Cs bank stepped down by the gear lines.
+xsh vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref sample_hold
 * Sequencer's power header, its reset, and the buffers and clamps on its outputs.
-xseq vdd vss en_sync bias_ok seq_ready seq_avg vdd_seq rst_n ready avg seq_switch
+xseq vdd vss en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
++ gear1 gear2 gear3 seq_switch
 Cw_en_sync en_sync vss 20f $ estimated wire load: en_sync runs to four blocks
 Cw_nb nb vss 20f $ estimated wire load: nb runs to the op-amp and phase generator
 Cw_vbe1 vbe1 vss 10f $ estimated wire load: core to amplifier

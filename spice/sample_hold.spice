@@ -5,61 +5,148 @@
 * Averaging mode (avg high): during sh the sampling capacitor Cs alone samples oa_out; during shr
 * (inside p1, after sh) Cs shares charge with the hold node, so each cycle moves vref by
 * k = Cs/(Cs + Ch + Cload) of the difference: a first-order average over about 1/k cycles that
-* divides the sampled noise by sqrt((2 - k)/k). The plan's k = 1/8 (a division by 3.9) left the
-* noise estimate at 304 uVrms at 85 C against the 300 limit; k = 1/16 divides by 5.6 (DR-8).
+* divides the sampled noise by sqrt((2 - k)/k). k = 1/16 divides by 5.6 (DR-8).
 * Cload is the 2 pF input of the ADC's reference buffer, outside this block.
 * While en_sync is low, vref and Cs are clamped to vss and every switch is open.
 *
-* Ports: vdd vss oa_out sh shb shr shrb avg en_sync -> vref
-.subckt sample_hold vdd vss oa_out sh shb shr shrb avg en_sync vref
+* Gear bank (DR-13): Cs is a bank of 15 units of 0.2 pF. The sequencer's gear lines drop groups
+* of units in turn, so that the average starts as a running mean and ends at k = 1/16:
+*   gear lines low     15 units, k = 1/2    (also in track mode, so the bank holds the last sample)
+*   gear1 high          5 units, k = 1/4    (drops cs_g1, 10 units)
+*   gear2 high          2 units, k = 1/8.4  (drops cs_g2, 3 units)
+*   gear3 high          1 unit,  k = 1/16   (drops cs_g3, 1 unit)
+*
+* Ports: vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync -> vref
+.subckt sample_hold vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref
 
 * ---- control logic: trk = sh & !avg (track switch), sha = shr & avg (share switch)
-* Minimum-size gates: each drives one switch pair (under 10 fF), edges of a few ns are plenty.
+* Minimum-size gates: each drives one switch pair and its dummies (under 15 fF), edges of a few ns are plenty.
 Xiavg_n avgb avg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 Xiavg_p avgb avg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xien_n enb en_sync vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 Xien_p enb en_sync vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-* trkb = NAND(sh, avgb), trk = !trkb
-Xtna1 trkb sh tn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
+* A switch and its dummies take their charge back only if the true and complement gates move
+* together: each pair comes from one NAND, the true gate through an always-on transmission gate and
+* an inverter, the complement through two inverters, so that both paths are two stages long.
+* trkn = NAND(sh, avgb): trk = !trkn, trkb = trkn
+Xtna1 trkn sh tn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
 Xtna2 tn1 avgb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
-Xtpa1 trkb sh vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xtpa2 trkb avgb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xtin_n trk trkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xtin_p trk trkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-* shab = NAND(shr, avg), sha = !shab
-Xsna1 shab shr sn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
+Xtpa1 trkn sh vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xtpa2 trkn avgb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xttg_n trkn vdd trkt vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ always-on gate: one stage of delay
+Xttg_p trkn vss trkt vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
+Xtin_n trk trkt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xtin_p trk trkt vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xtic_n trki trkn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xtic_p trki trkn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xtib_n trkb trki vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xtib_p trkb trki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+* shan = NAND(shr, avg): sha = !shan, shab = shan
+Xsna1 shan shr sn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
 Xsna2 sn1 avg vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
-Xspa1 shab shr vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xspa2 shab avg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xsin_n sha shab vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xsin_p sha shab vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xspa1 shan shr vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xspa2 shan avg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xstg_n shan vdd shat vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ always-on gate: one stage of delay
+Xstg_p shan vss shat vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
+Xsin_n sha shat vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xsin_p sha shat vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xsic_n shai shan vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xsic_p shai shan vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xsib_n shab shai vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xsib_p shab shai vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+* S1's gates: sh and shb arrive with edges of a few ns, over which the channel charge of S1
+* drains mostly into the driven oa_out, and its dummy then takes back more than Cs was given (about
+* 0.3 mV on one unit at tt). Two local inverters on each sharpen the edges, which split the charge
+* evenly: s1 follows sh, s1b follows shb.
+Xs1a_n s1i sh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xs1a_p s1i sh vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1b_n s1 s1i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xs1b_p s1 s1i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1c_n s1bi shb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xs1c_p s1bi shb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1d_n s1b s1bi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xs1d_p s1b s1bi vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+* gear complements for the NMOS halves of the select switches
+Xig1_n gear1b gear1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xig1_p gear1b gear1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xig2_n gear2b gear2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xig2_p gear2b gear2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xig3_n gear3b gear3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+Xig3_p gear3b gear3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 
-* ---- S1: Cs samples oa_out during sh (both modes). Nodes near 1.2 V: lvt PMOS half carries it
-* at the slow corner (Vsg 1.2-1.25 V); the NMOS half helps at the fast corner. Ron ~5 kOhm
-* against 0.2 pF: tau ~1 ns, far inside the ~1 us of sh.
-Xs1n oa_out sh cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small: charge injection on Cs
-Xs1p oa_out shb cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt, L at its minimum 0.35
+* ---- switches: transmission gates with half-size dummies (DR-17)
+* Each floating side of a switch carries a dummy of half its size, gated in antiphase, with its
+* source and drain on that side: the dummy gives back the channel and overlap charge that the
+* switch takes from that side, at turn-on and at turn-off. Every half of a switch is two unit
+* devices in parallel and every dummy one such unit, so that the dummy is exactly half of it (a
+* narrower device would have another threshold). The lvt PMOS halves carry 1.2 V at the slow
+* corner (Vsg 1.2 to 1.25 V); the NMOS halves help at the fast corner.
 
-* ---- S2: track switch, vref on oa_out while sh & !avg. Same TG: 3 pF through ~5 kOhm is 15 ns.
-Xs2n oa_out trk vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small: injection on 3 pF
-Xs2p oa_out trkb vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt half carries 1.2 V
+* S1: Cs samples oa_out during sh (both modes). Ron ~5 kOhm: 3 pF (15 units) settle in ~15 ns
+Xs1na oa_out s1 cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs1nb oa_out s1 cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs1pa oa_out s1b cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit, lvt, L at its minimum 0.35
+Xs1pb oa_out s1b cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xd1n cs s1b cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S1's NMOS
+Xd1p cs s1 cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S1's PMOS
 
-* ---- S3: share switch, Cs onto the hold node during shr & avg.
-Xs3n cs sha vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small: injection on 3 pF
-Xs3p cs shab vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt half carries 1.2 V
+* S2: track switch, vref on oa_out while sh & !avg; oa_out is driven, so only vref has dummies
+Xs2na oa_out trk vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs2nb oa_out trk vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs2pa oa_out trkb vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs2pb oa_out trkb vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xd2n vref trkb vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S2's NMOS
+Xd2p vref trk vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S2's PMOS
+
+* S3: share switch, Cs onto the hold node during shr & avg; both sides float, both get dummies
+Xs3na cs sha vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs3nb cs sha vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs3pa cs shab vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xs3pb cs shab vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+Xd3nc cs shab cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on cs, half of S3's NMOS
+Xd3pc cs sha cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on cs, half of S3's PMOS
+Xd3nv vref shab vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on vref, half of S3's NMOS
+Xd3pv vref sha vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on vref, half of S3's PMOS
+
+* ---- gear selects: group cs_gN is on cs while gearN is low
+* The lines move on a clock edge, while S1 and S3 are open; the next sh samples cs afresh, so a
+* select's charge never reaches vref. Ron ~5 kOhm: 2 pF (cs_g1) settle in ~10 ns.
+Xg1n cs gear1b cs_g1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pulls the group to vss with the clamp
+Xg1p cs gear1 cs_g1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt half carries 1.2 V
+Xg2n cs gear2b cs_g2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pulls the group to vss with the clamp
+Xg2p cs gear2 cs_g2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt half carries 1.2 V
+Xg3n cs gear3b cs_g3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pulls the group to vss with the clamp
+Xg3p cs gear3 cs_g3 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt half carries 1.2 V
 
 * ---- clamps while disabled: long L to keep their off-leakage (they hold 1.2 V while enabled)
-* far below the ~10 pA that would droop the 3 pF hold node by 17 uV a cycle.
+* far below the ~10 pA that would droop the 3 pF hold node by 17 uV a cycle. The gear lines are
+* low while disabled, so the whole bank sits on cs and its clamp.
 Xclv vref enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage, 3 pF to 0 in < 1 us
-Xclc cs enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage
+Xclc cs enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage, the 3 pF bank to 0 in < 1 us
 
 * ---- capacitors (kit MIM, about 2 fF/um2)
 * Ch = 1 pF: with the 2 pF load, 3 pF hold node; kT/C of 37 uV at 85 C, and droop margin.
 XCh vref vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1.00 pF hold capacitor
-* Cs = (Ch + 2 pF)/15 = 0.2 pF, so k = Cs/(Cs + Ch + 2 pF) = 1/16: its kT/C (144 uV at 27 C)
-* is small beside the amplifier's sampled noise, which the average divides by 5.6.
-XCs cs vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF sampling capacitor
+* Cs unit = (Ch + 2 pF)/15 = 0.2 pF, so k = 1/16 with one unit; 15 units give k = 1/2.
+XCs0 cs vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit, always on cs
+XCs1 cs_g3 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs2 cs_g2 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs3 cs_g2 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs4 cs_g2 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs5 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs6 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs7 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs8 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs9 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs10 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs11 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs12 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs13 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
+XCs14 cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=9.86 L=9.86 $ 0.2 pF unit
 
 Cw_cs cs vss 5f $ estimated wire load
+Cw_cs_g1 cs_g1 vss 10f $ estimated wire load
+Cw_cs_g2 cs_g2 vss 5f $ estimated wire load
+Cw_cs_g3 cs_g3 vss 2f $ estimated wire load
 Cw_vref vref vss 15f $ estimated wire load: vref runs to the pin
 .ends sample_hold

@@ -1,20 +1,23 @@
 * seq_switch: the sequencer's power header, its reset, and the clamped buffers of its outputs.
 *
-* Ports: vdd vss en_sync bias_ok seq_ready seq_avg vdd_seq rst_n ready avg
+* Ports: vdd vss en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
+*        gear1 gear2 gear3
 *
 * - A long-L PMOS header powers the sequencer's domain vdd_seq only while en_sync is high (DR-9):
 *   W 4 L 1 leaves under 10 mV on vdd_seq at the sequencer's mean current and leaks picoamps off.
 * - rst_n = en_sync and bias_ok (NAND2 + inverter on vdd): the sequencer's asynchronous reset (DR-10,
 *   DR-12).
-* - ready = seq_ready and rst_n, avg = seq_avg and rst_n: seq_ready and seq_avg arrive from the
-*   co-simulated sequencer; the NAND2 clamps ready and avg low whenever rst_n is low, so a power-up
+* - ready = seq_ready and rst_n, avg = seq_avg and rst_n, gearN = seq_gearN and rst_n: the seq_
+*   inputs arrive from the co-simulated sequencer; each NAND2 clamps its output low whenever rst_n is
+*   low (for the gear lines: the whole Cs bank selected and clamped with cs), so a power-up
 *   value of the sequencer's flops never reaches the analog blocks before its reset acts. The rst_n
 *   NMOS of each NAND sits at vss, so a floating or mid-level input of a dead domain draws no current.
 *
 * All logic is L = 0.5 um (an L = 0.15 pfet leaks nanoamps at ff 85 C).
 * Junction areas: as = ad = W*0.29, ps = pd = 2*(W + 0.29).
 
-.subckt seq_switch vdd vss en_sync bias_ok seq_ready seq_avg vdd_seq rst_n ready avg
+.subckt seq_switch vdd vss en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
++ gear1 gear2 gear3
 
 * ---- header
 XMk1 hdr_g en_sync vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; hdr_g = not en_sync, minimum logic size
@@ -44,4 +47,25 @@ XMb3 avg_b seq_avg b3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2
 XMb4 b3a rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low
 XMb5 avg avg_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; driver for the S/H mode switches (about 50 fF)
 XMb6 avg avg_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; driver
+* ---- gear1 = seq_gear1 and rst_n
+XMg11 g1_b seq_gear1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 parallel PMOS, minimum size
+XMg12 g1_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: holds g1_b high while rst_n is low
+XMg13 g1_b seq_gear1 g1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 series NMOS, doubled width
+XMg14 g1a rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low
+XMg15 gear1 g1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; drives one select pair and an inverter (about 10 fF)
+XMg16 gear1 g1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; driver
+* ---- gear2 = seq_gear2 and rst_n
+XMg21 g2_b seq_gear2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 parallel PMOS, minimum size
+XMg22 g2_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: holds g2_b high while rst_n is low
+XMg23 g2_b seq_gear2 g2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 series NMOS, doubled width
+XMg24 g2a rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low
+XMg25 gear2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; drives one select pair and an inverter (about 10 fF)
+XMg26 gear2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; driver
+* ---- gear3 = seq_gear3 and rst_n
+XMg31 g3_b seq_gear3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 parallel PMOS, minimum size
+XMg32 g3_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: holds g3_b high while rst_n is low
+XMg33 g3_b seq_gear3 g3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 series NMOS, doubled width
+XMg34 g3a rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low
+XMg35 gear3 g3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; drives one select pair and an inverter (about 10 fF)
+XMg36 gear3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; driver
 .ends seq_switch

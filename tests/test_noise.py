@@ -96,11 +96,18 @@ def test_band_power_refuses_bad_spectra():
 
 
 NETLIST = """* made-up leaf netlist, in the form of the project's blocks
-.subckt sample_hold vdd vss oa_out sh shb shr shrb avg en_sync vref
+.subckt sample_hold vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref
 Xs1n oa_out sh cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+Xg1p cs gear1 cs_g1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+Xg2p cs gear2 cs_g2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+Xg3p cs_g3 gear3 cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
 XCh vref vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ hold
 XCs cs vss sky130_fd_pr__cap_mim_m3_1 W=14.64
 + L=14.64 $ sampling, continued line
+XCa cs_g1 vss sky130_fd_pr__cap_mim_m3_1 W=14.64 L=14.64 m=4
+XCb cs_g2 vss sky130_fd_pr__cap_mim_m3_1 W=14.64 L=14.64
+XCc cs_g2 vss sky130_fd_pr__cap_mim_m3_1 W=14.64 L=14.64
+XCd cs_g3 vss sky130_fd_pr__cap_mim_m3_1 W=14.64 L=14.64
 Cw_cs cs vss 5f $ estimated wire load
 Cw_vref vref vss 15f $ estimated wire load
 .ends sample_hold
@@ -113,15 +120,21 @@ XCD vss vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ dummy
 .ends cap_array
 """
 BENCH = "XCload vref vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ 2 pF\n"
+UNIT = 2e-15 * 14.79 ** 2                                                  # 437.5 fF
 
 
 def test_circuit_values_from_netlist():
     cv = noise.circuit_values(NETLIST, BENCH)
-    assert cv["cs"] == pytest.approx(2e-15 * 14.79 ** 2 + 5e-15)            # 442.5 fF
+    assert cv["cs"] == pytest.approx(UNIT + 5e-15)                          # 442.5 fF
     assert cv["ch"] == pytest.approx(2e-15 * 22.55 ** 2 + 15e-15)           # 1032 fF
     assert cv["cload"] == pytest.approx(2e-15 * 31.62 ** 2)                 # 2000 fF
-    assert (cv["n1"], cv["n2"], cv["r"]) == (3, 1, pytest.approx(3.0))
+    assert cv["c1"] == pytest.approx(3 * 2e-15 * 7.15 ** 2) and cv["r"] == pytest.approx(3.0)
     assert cv["k"] == pytest.approx(0.4425 / (0.4425 + 1.032 + 2.0), rel=1e-3)
+    # gears: every group on (1 + 4 + 2 + 1 units), then cs_g1, cs_g2 and cs_g3 dropped in turn
+    units = [8, 4, 2, 1]
+    assert cv["cs_gears"] == pytest.approx([n * UNIT + 5e-15 for n in units])
+    chl = cv["ch"] + cv["cload"]
+    assert cv["k_gears"] == pytest.approx([(n * UNIT + 5e-15) / (n * UNIT + 5e-15 + chl) for n in units])
 
 
 def test_circuit_values_follow_and_check_the_netlist():
@@ -132,11 +145,76 @@ def test_circuit_values_follow_and_check_the_netlist():
     with pytest.raises(noise.NoiseError):
         noise.circuit_values(NETLIST.replace("XC2_a x pb", "XC2_a x pq"), BENCH)       # no C2
     with pytest.raises(noise.NoiseError):
-        noise.circuit_values(NETLIST.replace("XC1_c x pa sky130_fd_pr__cap_mim_m3_1 W=7", "XC1_c x pa sky130_fd_pr__cap_mim_m3_1 W=8"), BENCH)
-    with pytest.raises(noise.NoiseError):
         noise.circuit_values(NETLIST.replace(".subckt sample_hold", ".subckt other_block"), BENCH)
     with pytest.raises(noise.NoiseError):
         noise.circuit_values(NETLIST, "")                                               # no load
+    with pytest.raises(noise.NoiseError):
+        noise.circuit_values(NETLIST.replace("cs gear2 cs_g2", "cs gear1 cs_g2"), BENCH)  # wrong select line
+    with pytest.raises(noise.NoiseError):
+        noise.circuit_values(NETLIST.replace("XCd cs_g3", "XCd cs_g4"), BENCH)          # an empty group
+
+
+def test_extracted_capacitors_add_up():
+    # an extracted cap_array: units multiplied by m, and wiring capacitance between the plates
+    extracted = NETLIST.replace("XC1_b x pa sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ C1 unit\n"
+                                "XC1_c x pa sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ C1 unit\n",
+                                "XC1_b x pa sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=2\nC9 pa x 3.0f\nC10 x pb 1.5f\nC11 x vss 9f\n")
+    cv = noise.circuit_values(extracted, BENCH)
+    unit = 2e-15 * 7.15 ** 2                                                # 102.2 fF
+    assert cv["c1"] == pytest.approx(3 * unit + 3e-15)
+    assert cv["c2"] == pytest.approx(unit + 1.5e-15)
+    assert cv["r"] == pytest.approx((3 * unit + 3e-15) / (unit + 1.5e-15))
+
+
+RTL = """module sequencer #(parameter int N_READY = 6, N_AVG = 3, N_GEAR1 = 4,
+  N_GEAR2 = 6, N_GEAR3 = 10)
+  (input logic clk, rst_n, output logic ready, avg, gear1, gear2, gear3);
+endmodule
+"""
+
+
+def test_schedule_from_the_rtl():
+    assert noise.schedule(RTL) == {"N_READY": 6, "N_AVG": 3, "N_GEAR1": 4, "N_GEAR2": 6, "N_GEAR3": 10}
+    with pytest.raises(noise.NoiseError):
+        noise.schedule(RTL.replace("N_GEAR2 = 6, ", ""))                             # a count missing
+    with pytest.raises(noise.NoiseError):
+        noise.schedule(RTL.replace("N_GEAR1 = 4", "N_GEAR1 = 7"))                    # gears out of order
+    with pytest.raises(noise.NoiseError):
+        noise.schedule("module other; endmodule")
+
+
+COUNTS = {"N_READY": 6, "N_AVG": 3, "N_GEAR1": 4, "N_GEAR2": 6, "N_GEAR3": 10}
+
+
+def test_held_variance_is_a_running_mean():
+    # k = 1/2 then 1/3, 1/4 on unit samples after one track sample: the mean of 2, 3, 4 samples
+    counts = {"N_READY": 6, "N_AVG": 2, "N_GEAR1": 3, "N_GEAR2": 4, "N_GEAR3": 5}
+    wake = noise.held_variances(1.0, [1.0] * 4, [1 / 2, 1 / 3, 1 / 4, 1 / 5], counts, 4)
+    assert [n for n, _, _ in wake] == [1, 2, 3, 4, 5]
+    assert [shared for _, shared, _ in wake] == [False, True, True, True, True]
+    assert [var for _, _, var in wake] == pytest.approx([1, 1 / 2, 1 / 3, 1 / 4, 1 / 5])
+
+
+def test_held_variance_of_the_gears():
+    # hand: track 1; k = 1/2: 1/2; k = 1/4 twice: 11/32 then 131/512; k = 1/8: (49/64)(131/512) + 1/64
+    wake = noise.held_variances(1.0, [1.0] * 4, [1 / 2, 1 / 4, 1 / 8, 1 / 16], COUNTS, 4)
+    var = {n: v for n, _, v in wake}
+    assert var[2] == 1.0 and var[3] == pytest.approx(0.5)
+    assert var[5] == pytest.approx(131 / 512)                 # held at ready (count 6 rises over it)
+    assert var[6] == pytest.approx(49 / 64 * 131 / 512 + 1 / 64)
+    # a (1 - k) slip for (1 - k)^2 gives 0.75 at count 3, not 0.5
+    assert var[3] != pytest.approx(0.75)
+    # the kT/C of each gear enters its own cycles only
+    louder = noise.held_variances(1.0, [1.0, 1.0, 2.0, 1.0], [1 / 2, 1 / 4, 1 / 8, 1 / 16], COUNTS, 4)
+    assert louder[4][2] == pytest.approx(var[5]) and louder[5][2] == pytest.approx(49 / 64 * 131 / 512 + 2 / 64)
+
+
+def test_held_variance_settles_to_the_steady_figure():
+    k = 1 / 16
+    wake = noise.held_variances(1.0, [1.0] * 4, [1 / 2, 1 / 4, 1 / 8, k], COUNTS, 400)
+    assert wake[-1][2] == pytest.approx(noise.averaging_factor(k), rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.held_variances(1.0, [1.0] * 4, [1 / 2, 1 / 4, 0.0, k], COUNTS, 10)
 
 
 def test_value_suffixes():

@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 // tb_sequencer: self-checking Icarus bench and reset test of rtl/sequencer.sv.
 //
-// Four instances share clk and rst_n: the default (6, 8), (2, 5), (4, 4) and (3, 1), where avg
-// must wait for ready. A reference count k (rising edges since rst_n rose, saturating) gives the
-// expected outputs: ready = k >= N_READY, avg = k >= max(N_READY, N_AVG). Every check compares with
-// !==, so an unknown or undriven (x, z) output is a failure, never a pass.
+// Four instances share clk and rst_n, each with its own counts (N_READY, N_AVG, N_GEAR1..3): the
+// default (6, 3, 4, 6, 10), where avg starts before ready; (2, 5, 6, 7, 9); (4, 4, 4, 4, 4), where
+// every output rises on one edge; and (3, 1, 2, 3, 5). A reference count k (rising edges since
+// rst_n rose) gives the expected outputs: each output is high once k >= its count. Every check
+// compares with !==, so an unknown or undriven (x, z) output is a failure, never a pass.
 //
 // Cases, in order:
 //  1. power-up with en high (DR-12): flops unknown (the RTL has no initial blocks), rst_n unknown,
 //     then rst_n falls with NO clock edge; outputs must be 0 at once, and stay 0 while the clock
 //     starts with rst_n still low;
-//  2. count after rst_n rises: each output checked after every edge, to N_LAST + 3;
+//  2. count after rst_n rises: every output checked after every edge, to the last count + 3;
 //  3. hold for 40 edges more (past any wrap of the counter);
 //  4. re-enable: rst_n falls while clk is high (between edges), outputs 0 at once; count again;
 //  5. a 1 us reset with the clock stopped (no edge during reset, DR-10); count again.
@@ -22,27 +23,35 @@ module tb_sequencer;
   logic rst_n;                 // left unknown until case 1 drives it
   logic run_clk = 1'b0;
 
-  logic [3:0] ready, avg;
+  logic [3:0] ready, avg, gear1, gear2, gear3;
 
-  sequencer                             dut0 (.clk, .rst_n, .ready(ready[0]), .avg(avg[0]));
-  sequencer #(.N_READY(2), .N_AVG(5))   dut1 (.clk, .rst_n, .ready(ready[1]), .avg(avg[1]));
-  sequencer #(.N_READY(4), .N_AVG(4))   dut2 (.clk, .rst_n, .ready(ready[2]), .avg(avg[2]));
-  sequencer #(.N_READY(3), .N_AVG(1))   dut3 (.clk, .rst_n, .ready(ready[3]), .avg(avg[3]));
+  sequencer dut0 (.clk, .rst_n, .ready(ready[0]), .avg(avg[0]),
+                  .gear1(gear1[0]), .gear2(gear2[0]), .gear3(gear3[0]));
+  sequencer #(.N_READY(2), .N_AVG(5), .N_GEAR1(6), .N_GEAR2(7), .N_GEAR3(9))
+            dut1 (.clk, .rst_n, .ready(ready[1]), .avg(avg[1]),
+                  .gear1(gear1[1]), .gear2(gear2[1]), .gear3(gear3[1]));
+  sequencer #(.N_READY(4), .N_AVG(4), .N_GEAR1(4), .N_GEAR2(4), .N_GEAR3(4))
+            dut2 (.clk, .rst_n, .ready(ready[2]), .avg(avg[2]),
+                  .gear1(gear1[2]), .gear2(gear2[2]), .gear3(gear3[2]));
+  sequencer #(.N_READY(3), .N_AVG(1), .N_GEAR1(2), .N_GEAR2(3), .N_GEAR3(5))
+            dut3 (.clk, .rst_n, .ready(ready[3]), .avg(avg[3]),
+                  .gear1(gear1[3]), .gear2(gear2[3]), .gear3(gear3[3]));
 
   int checks = 0, failures = 0, reset_unknowns = 0;
   int k = 0;                    // reference: rising edges since rst_n rose
 
   always #(T / 2) if (run_clk) clk = ~clk; else clk = 1'b0;
 
-  // The instances' parameters, by index (Icarus has no unpacked array parameters).
-  function automatic int nr(int i);
-    return (i == 0) ? 6 : (i == 1) ? 2 : (i == 2) ? 4 : 3;
-  endfunction
-  function automatic int na(int i);
-    return (i == 0) ? 8 : (i == 1) ? 5 : (i == 2) ? 4 : 1;
-  endfunction
-  function automatic int last(int i);
-    return (na(i) > nr(i)) ? na(i) : nr(i);
+  // The instances' counts, by index (Icarus has no unpacked array parameters); output o of
+  // instance i: 0 ready, 1 avg, 2 to 4 gear1 to gear3.
+  function automatic int count_of(int i, int o);
+    case (o)
+      0: return (i == 0) ? 6 : (i == 1) ? 2 : (i == 2) ? 4 : 3;
+      1: return (i == 0) ? 3 : (i == 1) ? 5 : (i == 2) ? 4 : 1;
+      2: return (i == 0) ? 4 : (i == 1) ? 6 : (i == 2) ? 4 : 2;
+      3: return (i == 0) ? 6 : (i == 1) ? 7 : (i == 2) ? 4 : 3;
+      default: return (i == 0) ? 10 : (i == 1) ? 9 : (i == 2) ? 4 : 5;
+    endcase
   endfunction
 
   task automatic check_one(string what, int i, logic got, logic expected);
@@ -56,8 +65,11 @@ module tb_sequencer;
 
   task automatic check_all(string what);
     for (int i = 0; i < 4; i++) begin
-      check_one({what, " ready"}, i, ready[i], (k >= nr(i)));
-      check_one({what, " avg"}, i, avg[i], (k >= last(i)));
+      check_one({what, " ready"}, i, ready[i], (k >= count_of(i, 0)));
+      check_one({what, " avg"}, i, avg[i], (k >= count_of(i, 1)));
+      check_one({what, " gear1"}, i, gear1[i], (k >= count_of(i, 2)));
+      check_one({what, " gear2"}, i, gear2[i], (k >= count_of(i, 3)));
+      check_one({what, " gear3"}, i, gear3[i], (k >= count_of(i, 4)));
     end
   endtask
 
@@ -83,7 +95,7 @@ module tb_sequencer;
 
     // 2. release between edges (clk low), then count
     #(T / 4) rst_n = 1'b1;
-    count_edges("count", 11);
+    count_edges("count", 13);
 
     // 3. hold past any wrap
     count_edges("hold", 40);
@@ -95,7 +107,7 @@ module tb_sequencer;
     #1 check_all("re-enable, reset asserted");
     count_edges("re-enable, reset held", 2);
     #(T / 4) rst_n = 1'b1;
-    count_edges("re-enable, count", 11);
+    count_edges("re-enable, count", 13);
 
     // 5. 1 us reset with the clock stopped
     @(negedge clk);
@@ -106,7 +118,7 @@ module tb_sequencer;
     #999 rst_n = 1'b1;
     #1 check_all("clock stopped, reset released");
     #(T) run_clk = 1'b1;
-    count_edges("after stopped-clock reset, count", 11);
+    count_edges("after stopped-clock reset, count", 13);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
