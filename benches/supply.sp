@@ -19,7 +19,7 @@ Rclk clks clk 1k
 Ven ens 0 PWL(0 0 2.3u 0 2.302u 1.98)
 Ren ens en 1k
 
-Xdut vdd 0 clk en vref ready rst_n seq_ready seq_avg vdd_seq batteryref
+Xdut vdd 0 clk en vref ready rst_n seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq batteryref
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.16 L=31.16
 XCrdy ready 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -27,6 +27,9 @@ Rseq vdd_seq 0 10meg
 * the sequencer's outputs held low: track mode throughout
 Rrdy seq_ready 0 1k
 Ravg seq_avg 0 1k
+Rg1 seq_gear1 0 1k
+Rg2 seq_gear2 0 1k
+Rg3 seq_gear3 0 1k
 
 .tran 2n 170u 0 10n
 
