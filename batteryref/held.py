@@ -5,8 +5,8 @@ Prints, as 'name = number':
   vref_prev_v     the one a cycle before; vref_cycle_mv their difference (is it settled?)
   vref_fixed_v    the averaging hold's fixed point from those two (DR-15)
   ready_us        time from en rising to ready rising
-  ripple_track_mv peak-to-peak vref over one whole cycle in track mode (DR-3)
-  ripple_avg_mv   the same in averaging mode (DR-3)
+  ripple_avg_mv   peak-to-peak vref over one whole cycle in averaging mode, the last (DR-3, DR-17);
+                  track mode lasts two cycles after wake, so its ripple is the supply bench's
   residue_mv      op-amp output change over the 0.5 us before the S/H samples it (sh's last
                   fall), last cycle (DR-7); after sh, supply_mon's comparator kicks oa_out
 """
@@ -40,18 +40,14 @@ def figures(path, vdd, before=20e-9):
         out["ready_us"] = (ready_up[-1] - en_up[0]) * 1e6
     else:
         out["ready_us"] = float("nan")
-    # Ripple over one cycle (between two hold-phase ends) in each mode.
+    # Ripple over the last whole cycle, in averaging mode.
     avg_up = measure.crossings(t, vec["v(xdut.avg)"], half, rising=True)
     period = np.median(np.diff(edges))
-    for name, pick in (("ripple_track_mv", lambda e: avg_up.size == 0 or e < avg_up[0] - period),
-                       ("ripple_avg_mv", lambda e: avg_up.size and e > avg_up[0] + period)):
-        chosen = [e for e in edges[1:] if pick(e)]
-        if chosen:
-            end = chosen[-1]
-            window = (t >= end - period) & (t <= end - before)
-            out[name] = float(np.ptp(vec["v(vref)"][window]) * 1e3)
-        else:
-            out[name] = float("nan")
+    if avg_up.size and edges[-1] > avg_up[0] + 2 * period:
+        window = (t >= edges[-1] - period) & (t <= edges[-1] - before)
+        out["ripple_avg_mv"] = float(np.ptp(vec["v(vref)"][window]) * 1e3)
+    else:
+        out["ripple_avg_mv"] = float("nan")
     sh_down = measure.crossings(t, vec["v(xdut.sh)"], half, rising=False)
     if sh_down.size:
         end = sh_down[-1] - before
