@@ -2,6 +2,7 @@
 #   make sim       the whole circuit at the typical corner: held VREF, ready time, supply current
 #   make test      the project's tests (Python measurements, the sequencer's logic benches)
 #   make signoff   the sign-off, whole (minutes; CI runs it)
+#   make crossings each block's shortest bench at the crossings of the corners (outside CI)
 CORNER ?= tt
 BUILD := build
 VENV := $(BUILD)/venv
@@ -9,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches that the sign-off runs call python3: the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff rtl venv clean
+.PHONY: all sim test signoff crossings rtl venv clean
 
 all: rtl venv
 
@@ -37,6 +38,10 @@ test: rtl venv
 
 signoff: rtl venv
 	signoff run signoff/batteryref.toml
+
+# Each block's shortest bench at the crossings; writes doc/crossings.md.
+crossings: rtl venv
+	$(PYTHON) -m batteryref.crossings
 
 # Generated test input: the raw files of tests/cases/held_wave.sp.
 tests/cases/held_wave.raw: tests/cases/held_wave.sp

@@ -1,8 +1,9 @@
 """Runs the project's ngspice benches: one run folder a worker, one thread a run.
 
 A deck is assembled from
-  - a header: the kit's models at a corner, .temp and .param vdd (hand runs), or the sign-off
-    tool's $SIGNOFF_HEADER (command benches);
+  - a header: the kit's models at a corner, .temp and .param vdd (hand runs; corner_header for
+    any crossing of process, passives, temperature and supply), or the sign-off tool's
+    $SIGNOFF_HEADER (command benches);
   - the leaf blocks: spice/<cell>.spice for each cell listed in signoff/batteryref.toml (hand
     runs), or the sign-off tool's $SIGNOFF_NETLIST;
   - the bench itself, less its title, with its .include paths made absolute and $ROOT filled in;
@@ -19,6 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+KIT = KIT_LIB.parent
+PASSIVES = {"nom": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set norefvalue", "set numdgt=10"]
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -49,6 +52,34 @@ def kit_header(corner_name, mismatch=False):
     corner = corners()[corner_name]
     section = corner["process"] + ("_mm" if mismatch else "")
     return "\n".join([f".lib {KIT_LIB} {section}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
+
+
+def corner_header(process, temp, vdd, res="nom", cap="nom"):
+    """Models, temperature and vdd at any process and passive corner, as the sign-off writes them.
+
+    res and cap are nom, low or high. A corner that names a file the kit lacks raises ValueError.
+    """
+    if not re.fullmatch(r"[a-z]+", str(process)):
+        raise ValueError(f"a process corner is a short lower-case name, not {process!r}")
+    if res not in PASSIVES or cap not in PASSIVES:
+        raise ValueError(f"passive corners are {sorted(PASSIVES)}, not res {res!r}, cap {cap!r}")
+    (res_param, res_cell), (cap_param, cap_cell) = PASSIVES[res], PASSIVES[cap]
+    models = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
+    files = ([f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res_param}.spice",
+              f"continuous/parameters_cap_{cap_param}.spice"]
+             + [f"continuous/models_{name}.spice" for name in models]
+             + [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                f"rescap/res_{res_cell}__cap_{cap_cell}.spice", f"rescap/res_{res_cell}__cap_{cap_cell}__lin.spice"])
+    missing = [name for name in files if not (KIT / name).is_file()]
+    if missing:
+        raise ValueError(f"no such corner in {KIT}: process {process!r}, res {res!r}, cap {cap!r} (missing {missing[0]})")
+
+    # Switch off the kit's Monte Carlo terms, as its own .lib sections do.
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return "\n".join([f"* run at {process}, {vdd} V, {temp} C, res {res}, cap {cap}"]
+                     + [f".param {item}" for item in switches]
+                     + [f".include {KIT / name}" for name in files]
+                     + [".option seed=1", f".temp {temp}", f".param vdd={vdd}", ""])
 
 
 def leaf_includes():

@@ -169,3 +169,15 @@ bench (`python -m batteryref.sim detector --corner C`).
   each output drives one equal inverter, and a decision counts only while the other output is
   back high (both dip together before the latch regenerates, which had pulsed mon_ok low for
   20 ns): trips 1.660 V up and 1.620 V down at tt with oa_out at 1.24 V, clean.
+
+## Crossings (make crossings)
+Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
+its held deck with more nodes saved.
+- At ff, 85 C, 1.7 V (passives nominal) ready never rose in the held bench: mon_ok was cleared at
+  3 of 11 decisions although vdiv stood 64 mV above oaf, and each clear reset the sequencer / in
+  each bad window supply_mon's regenerated StrongARM latch flipped (outn 0 to 1.2 V) within one
+  time step that followed a 5 ns step (the held deck's maximum), 8 ns before the window's end,
+  with no input, supply or clock moving; the same deck run to 30 us with a 1 ns maximum step kept
+  mon_ok high from the first decision, so the flip is most likely the simulator's / open, listed
+  for the lead: a held deck with a smaller maximum step, or a latch whose held state no single
+  step can overturn. The sign-off's own held runs use the same 5 ns step.
