@@ -78,3 +78,114 @@ three leaves, passes DRC and LVS as sc_amp, and its extracted netlist is the one
 the rows marked extracted (offset, TC, phase margin).
 
 *Status:* not built yet (listed).
+
+Review after the first landing: findings and what became of them
+================================================================
+
+DR-13 to DR-22 are the findings of the review of the first landing (shared/design-review.md).
+R1 to R5 come from the review of the supply monitor before it was built: one reviewer, given only
+the specification and the proposed change, worked concrete cases by hand and with small single
+device runs. Figures are schematic (hand-written SPICE, ngspice 45, kit models), from hand runs on
+2026-12-25 with the command named, passives nominal unless the sign-off is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR-13
+     - Ready raised over one track-mode sample, 1.2 to 1.3 mV rms
+     - serious
+     - Cs bank of 15 units dropped in gears by the sequencer (k = 1/2, 1/4, 1/8.4, then 1/16),
+       averaging from count 3: 592 uVrms at ready at 27 C (``python -m batteryref.noise --corner
+       tt``), steady 227.6 uVrms. Still above 300 uVrms at ready (stated in the datasheet)
+     - noise bench: vn_ready_uvrms and vn_cycle figures; own row noise_at_ready
+   * - DR-14
+     - Ramp cases cannot show that the trip is high enough
+     - serious
+     - The trip is measured on a staircase (detector bench, 30 mismatch samples at slow and
+       fast) and against the supply at which VREF is valid (supply bench, whole circuit)
+     - own rows monitor_trip_up, supply_margin; wake case park
+   * - DR-15
+     - Short decks read an unconverged averaging hold
+     - moderate
+     - held, tc and wake print the fixed point V_n + (1 - k)/k (V_n - V_n-1); wake judges its
+       band and finals against it
+     - held vref_fixed_v, tc tc_fixed_ppm, wake final_<case>_v
+   * - DR-16
+     - A stopped clock leaves ready high over a drooping hold
+     - moderate
+     - Clock watchdog in supply_mon: a timer charged in each phase and emptied in the other;
+       a phase held for about 8 us clears mon_ok, so ready and avg fall (track mode)
+     - wake case clkhalt (clock stopped low 100 us with en high), every corner
+   * - DR-17
+     - Share switch steps the held output by -0.2 to -0.3 mV each cycle
+     - moderate
+     - Half-size dummies on both sides of the share switch and complementary gates from one
+       NAND through equal stages; a spike under 0.1 ns remains at each share edge (design notes)
+     - held ripple_avg_mv
+   * - DR-18
+     - TC margin 8 ppm/C at fast before layout
+     - moderate
+     - Bias current made flat over temperature (poly 68 kOhm, triode l = 1.75): 28.8 / 28.4 /
+       29.8 ppm/C at tt / slow / fast (tc bench, sign-off header)
+     - tc row at every corner
+   * - DR-19
+     - ``make test`` fails on a fresh clone (no pytest)
+     - serious for users
+     - The Makefile builds build/venv with what the project imports and runs Python from it;
+       .ci/run calls ``make venv`` and ``make test``
+     - .ci/run on a clean clone with an empty HOME
+   * - DR-20
+     - Noise bench reads capacitances from the schematic's text
+     - moderate
+     - C1, C2, Cs and Ch are read from the netlist the sign-off hands the bench
+     - noise bench, tests/test_noise.py
+   * - DR-21
+     - Supply detector chatters at its trip
+     - moderate
+     - supply_mon's comparator switches its divider tap once ok: 40 mV of hysteresis (1.660 V up,
+       1.620 V down with oa_out at 1.24 V, detector bench, every corner)
+     - wake case park (20 mV of 200 kHz ripple, ready must rise once); detector hyst_mv
+   * - DR-22
+     - Ready pulses over a dead output on a 1 ms ramp; ready falls after the clamp on disable
+     - serious
+     - Coarse detector with a PMOS ok side (low below its trip at any supply); fine comparator
+       against oa_out late in p2; vref's clamp closes about 20 ns after en_sync falls. Wake
+       judges every instant at which ready is high
+     - own row ready_over_invalid (wake.ready_invalid_ns); tests/test_measure.py (a waveform
+       with an early ready pulse)
+   * - R1
+     - Kickback on the 252 kOhm divider tap against a stiff oa_out: 25 to 50 mV of offset
+     - serious
+     - oa_out reaches the comparator through the same 251 kOhm and 1 pF as the tap
+     - detector bench: trips within 4 mV of VREF/alpha at every corner
+   * - R2
+     - The fine comparator passes with oa_out low at 1.1 V; coarse fix not settled
+     - serious
+     - Coarse detector rebuilt before supply_mon (PMOS ok side); on a 1 ms ramp oa_out late in p2
+       stays above 0.75 vdd from 0.9 V (fast) and 1.08 V (tt), below the coarse trips of 1.05
+       and 1.22 V
+     - wake ramp100, ramp300, ramp1000 at every corner
+   * - R3
+     - Coarse trip mismatch could pass 1.7 V at slow; no hysteresis
+     - serious
+     - The coarse trip now sits at 1.05 to 1.36 V, far below the fine trip, which sets the
+       precise trip with hysteresis
+     - monitor_trip_up (30 samples at slow and fast)
+   * - R4
+     - Minimum-length PMOS in supply_mon would break the sleep budget
+     - moderate
+     - Every logic device in supply_mon is L = 0.5 um; the divider's header is off while disabled
+     - sleep bench at fast (idd_disabled)
+   * - R5
+     - On a 10 ms ramp at fast the static supply error takes half of the band
+     - minor
+     - Not simulated (a 10 ms whole-circuit transient is out of CI's reach); the supply bench
+       measures VREF against supply directly, and the falling trip is held above the supply at
+       which VREF is valid
+     - supply_margin

@@ -121,7 +121,12 @@ Xg3p cs gear3 cs_g3 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 as=0.2436 ad=0
 * ---- clamps while disabled: long L to keep their off-leakage (they hold 1.2 V while enabled)
 * far below the ~10 pA that would droop the 3 pF hold node by 17 uV a cycle. The gear lines are
 * low while disabled, so the whole bank sits on cs and its clamp.
-Xclv vref enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage, 3 pF to 0 in < 1 us
+* vref's clamp closes about 20 ns after en_sync falls, so that ready (four gates from en_sync in
+* seq_switch) is low before vref leaves its band; it opens at once when en_sync rises.
+Xedp enbd en_sync vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 4: slow rise of the clamp's gate
+Xedn enbd en_sync vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ fast fall: the clamp opens with en_sync
+XCed enbd vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF: 20 ns to the clamp's threshold at tt
+Xclv vref enbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage, 3 pF to 0 in < 1 us
 Xclc cs enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1: low leakage, the 3 pF bank to 0 in < 1 us
 
 * ---- capacitors (kit MIM, about 2 fF/um2)
