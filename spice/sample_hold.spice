@@ -20,59 +20,64 @@
 .subckt sample_hold vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref
 
 * ---- control logic: trk = sh & !avg (track switch), sha = shr & avg (share switch)
-* Minimum-size gates: each drives one switch pair and its dummies (under 15 fF), edges of a few ns are plenty.
+* Minimum-size gates at L = 0.15, for edges near 0.1 ns. Their PMOS are hvt: with standard ones
+* the S/H's gates drew about 220 nA while disabled at ff 85 C (sleep bench, fast), 1.5 nA with hvt.
 Xiavg_n avgb avg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xiavg_p avgb avg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xiavg_p avgb avg vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xien_n enb en_sync vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xien_p enb en_sync vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xien_p enb en_sync vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 * A switch and its dummies take their charge back only if the true and complement gates move
 * together: each pair comes from one NAND, the true gate through an always-on transmission gate and
-* an inverter, the complement through two inverters, so that both paths are two stages long.
+* an inverter, the complement through two inverters, so that both paths are two stages long. The
+* two edges still differ by some tens of ps, which leaves a spike of 0.2 to 0.3 mV on vref,
+* shorter than 0.1 ns, at each edge of the share (held bench). Slower edges split the channel
+* charge of S3 by the two capacitances, which the dummies do not follow (-86 uV a share at tt with
+* L = 2 drivers), and L = 0.5 drivers gave a larger spike (0.42 mV at tt).
 * trkn = NAND(sh, avgb): trk = !trkn, trkb = trkn
 Xtna1 trkn sh tn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
 Xtna2 tn1 avgb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
-Xtpa1 trkn sh vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xtpa2 trkn avgb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xtpa1 trkn sh vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xtpa2 trkn avgb vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
 Xttg_n trkn vdd trkt vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ always-on gate: one stage of delay
-Xttg_p trkn vss trkt vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
+Xttg_p trkn vss trkt vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
 Xtin_n trk trkt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xtin_p trk trkt vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xtin_p trk trkt vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xtic_n trki trkn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xtic_p trki trkn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xtic_p trki trkn vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xtib_n trkb trki vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xtib_p trkb trki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xtib_p trkb trki vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 * shan = NAND(shr, avg): sha = !shan, shab = shan
 Xsna1 shan shr sn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
 Xsna2 sn1 avg vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ series pair at 2x
-Xspa1 shan shr vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
-Xspa2 shan avg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xspa1 shan shr vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
+Xspa2 shan avg vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ parallel pull-up
 Xstg_n shan vdd shat vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ always-on gate: one stage of delay
-Xstg_p shan vss shat vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
+Xstg_p shan vss shat vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always-on gate
 Xsin_n sha shat vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xsin_p sha shat vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xsin_p sha shat vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xsic_n shai shan vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xsic_p shai shan vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xsic_p shai shan vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xsib_n shab shai vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xsib_p shab shai vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xsib_p shab shai vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 * S1's gates: sh and shb arrive with edges of a few ns, over which the channel charge of S1
 * drains mostly into the driven oa_out, and its dummy then takes back more than Cs was given (about
 * 0.3 mV on one unit at tt). Two local inverters on each sharpen the edges, which split the charge
 * evenly: s1 follows sh, s1b follows shb.
 Xs1a_n s1i sh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xs1a_p s1i sh vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1a_p s1i sh vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xs1b_n s1 s1i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xs1b_p s1 s1i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1b_p s1 s1i vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xs1c_n s1bi shb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xs1c_p s1bi shb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1c_p s1bi shb vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xs1d_n s1b s1bi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xs1d_p s1b s1bi vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xs1d_p s1b s1bi vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 * gear complements for the NMOS halves of the select switches
 Xig1_n gear1b gear1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xig1_p gear1b gear1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xig1_p gear1b gear1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xig2_n gear2b gear2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xig2_p gear2b gear2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xig2_p gear2b gear2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 Xig3_n gear3b gear3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
-Xig3_p gear3b gear3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xig3_p gear3b gear3 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 
 * ---- switches: transmission gates with half-size dummies (DR-17)
 * Each floating side of a switch carries a dummy of half its size, gated in antiphase, with its

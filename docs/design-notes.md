@@ -140,3 +140,46 @@ ngspice 45, the kit's combined models), from hand runs of the named bench (passi
   between 1.7 and 1.98 V (signoff sim held --corner fast --at vdd=1.7,1.98) / not fixed yet: the
   supply detector spreads 1.44 to 1.60 V over the corners, so it cannot simply be raised at fast
   without holding the slow corner in reset at 1.7 V; a detector with less spread is the next attempt.
+- The held output dipped by 0.22 mV (tt) for the 0.6 us of every share in averaging mode
+  (ripple_avg_mv 0.27 / 0.37 at tt / fast, DR-17) / the share switch's lvt PMOS half, larger than
+  its NMOS half, took its channel charge from the joined Cs and hold node while on and gave it back
+  at turn-off / half-size dummies on both sides of the share switch, gated in antiphase (and on the
+  floating side of the sample and track switches): the settled step during the share is under 0.01
+  mV at tt, slow and fast from the first averaging cycle on, under 0.03 mV in the first two at slow
+  (held bench, `signoff sim signoff/batteryref.toml held --corner C --samples 0`) (runs of
+  2026-12-25, schematic).
+- With the first dummies the held output rose 0.36 mV for a few ns at the end of each share (held
+  bench, tt) / the dummies' gates were the complements of the switch's from one inverter chain, so
+  at each edge the switch of one polarity and the dummy of the other moved first, and their charges
+  added for an inverter delay / each complementary pair comes from one NAND through two equal stages
+  (an always-on transmission gate and an inverter against two inverters). What is left is a spike
+  shorter than 0.1 ns at each share edge, from tens of ps between the two edges: ripple_avg_mv 0.25
+  / 0.20 / 0.31 mV at tt / slow / fast counts it. Slower drivers do not help: L = 0.5 made the spike
+  larger (0.42 / 0.53 mV at tt / fast), and L = 2 split S3's charge by the capacitances on its two
+  sides, which the dummies cannot follow (-86 uV a share at tt, S/H alone with ideal phases). Not
+  fixed (runs of 2026-12-25, schematic).
+- A dummy of half the width (W 0.42 against 0.84) left +12 to +22 uV while sharing and -17 uV a
+  share after it (S/H alone with ideal phases, tt) / a narrower device has another threshold, so it
+  is not half of the switch / each switch half is two unit devices in parallel and each dummy one
+  unit: -2 to -3 uV and -3.7 uV (runs of 2026-12-25, schematic).
+- The sampling switch's dummy left -0.32 mV on one Cs unit (S/H alone, tt; +2.1 mV without the
+  dummy), so the held value would move by that as the gears drop the bank / with the phase
+  generator's edges of a few ns, S1's channel charge drains mostly into the driven oa_out (44 % of
+  it reached Cs), and the half-size dummy took back more / two local inverters on sh and on shb give
+  S1 edges of about 0.1 ns, which split the charge evenly: -4 / -5 / -6 uV on one unit at tt / slow
+  / fast (runs of 2026-12-25, schematic).
+- Ready was raised over one track-mode sample, 1.2 to 1.3 mV rms (DR-13) / the S/H tracked up to
+  count 8 and then averaged with k = 1/16 alone / a bank of 15 Cs units, dropped in gears by the
+  sequencer (k = 1/2, 1/4 twice, 1/8.4 four times, then 1/16), and averaging from count 3, on the
+  second sample, the first that is within 0.1 % at every corner (sample 1 is -1.4 mV at slow): noise
+  at ready 592 / 665 uVrms at 27 / 85 C, under 300 uVrms after 17 / 21 averaging cycles (noise
+  bench, `python3 -m batteryref.noise --corner tt [--temp 85]`), the steady figure unchanged (227.6
+  / 252.8 uVrms). The bank loads oa_out during sh: pm_amplify 71.2 / 78.7 / 65.7 deg at tt / slow /
+  fast (stability bench), and the first track sample is 4 mV low at tt (runs of 2026-12-25,
+  schematic).
+- The disabled current rose from 74.6 to 222 nA at fast (sleep bench, `signoff sim
+  signoff/batteryref.toml sleep --corner fast --samples 0`; limit 200) once the S/H had its new
+  drivers / the S/H's logic is powered while disabled, and each L = 0.15 standard pfet leaks
+  nanoamps at ff 85 C; the S/H's six gates of before were nearly all of the 74.6 nA / hvt PMOS in
+  every gate of the S/H: 1.5 nA. L = 0.5 gates also gave 1.0 nA but a larger spike (see above) (runs
+  of 2026-12-25, schematic).
