@@ -7,6 +7,8 @@ Prints, as 'name = number':
   ready_us        time from en rising to ready rising
   ripple_avg_mv   peak-to-peak vref over one whole cycle in averaging mode, the last (DR-3, DR-17);
                   track mode lasts two cycles after wake, so its ripple is the supply bench's
+  step_avg_mv     the same after a 10 ns moving average, as the ADC's reference buffer sees it: the
+                  share switch leaves spikes shorter than 0.1 ns at its edges (DR-17)
   residue_mv      op-amp output change over the 0.5 us before the S/H samples it (sh's last
                   fall), last cycle (DR-7); after sh, supply_mon's comparator kicks oa_out
 """
@@ -46,8 +48,11 @@ def figures(path, vdd, before=20e-9):
     if avg_up.size and edges[-1] > avg_up[0] + 2 * period:
         window = (t >= edges[-1] - period) & (t <= edges[-1] - before)
         out["ripple_avg_mv"] = float(np.ptp(vec["v(vref)"][window]) * 1e3)
+        grid = np.arange(edges[-1] - period, edges[-1] - before, 1e-9)
+        smooth = np.convolve(np.interp(grid, t, vec["v(vref)"]), np.ones(10) / 10, mode="valid")
+        out["step_avg_mv"] = float(np.ptp(smooth) * 1e3)
     else:
-        out["ripple_avg_mv"] = float("nan")
+        out["ripple_avg_mv"] = out["step_avg_mv"] = float("nan")
     sh_down = measure.crossings(t, vec["v(xdut.sh)"], half, rising=False)
     if sh_down.size:
         end = sh_down[-1] - before
