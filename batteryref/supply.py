@@ -1,6 +1,6 @@
 """Held VREF against supply from the supply bench's staircase (its post script).
 
-Each level of the staircase lasts four cycles; its VREF is the held value at the end of the last
+Each level of the staircase lasts three cycles; its VREF is the held value at the end of the last
 one (track mode: one cycle's result). The reference is VREF at 1.98 V. Prints vref_<mV>_v for each
 level, err_<mV>_mv against the reference, and vdd_valid_v: the supply, interpolated between levels,
 below which VREF leaves 0.1 % of the reference (999 if no level is inside, the lowest level if all

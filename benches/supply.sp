@@ -1,7 +1,7 @@
 supply: held VREF against supply, the whole circuit in track mode on a falling staircase
 * The whole circuit of the held bench with the sequencer's outputs held low, so that the S/H stays
-* in track mode and each held value is one cycle's result. vdd sits at 1.98 V for 30 us, then
-* falls to each level of the staircase for four clock cycles. The post script (batteryref.supply)
+* in track mode and each held value is one cycle's result. vdd sits at 1.98 V for 20 us, then
+* falls to each level of the staircase for three clock cycles. The post script (batteryref.supply)
 * reads supply.raw and prints VREF at each level and the lowest supply at which VREF is within
 * 0.1 % of its value at 1.98 V.
 .include ../spice/sc_amp.spice
@@ -9,9 +9,9 @@ supply: held VREF against supply, the whole circuit in track mode on a falling s
 .param vdd=1.8
 .option method=gear
 
-* staircase: 20 us a level, each step 1 us long and inside p1 (0.5 us into a cycle)
-Vsup vsup 0 PWL(0 1.98 30.5u 1.98 31.5u 1.75 50.5u 1.75 51.5u 1.70 70.5u 1.70 71.5u 1.66 90.5u 1.66
-+ 91.5u 1.63 110.5u 1.63 111.5u 1.60 130.5u 1.60 131.5u 1.57 150.5u 1.57 151.5u 1.54)
+* staircase: 15 us a level, each step 1 us long and inside p1 (0.5 us into a cycle)
+Vsup vsup 0 PWL(0 1.98 20.5u 1.98 21.5u 1.70 35.5u 1.70 36.5u 1.66 50.5u 1.66 51.5u 1.63 65.5u 1.63
++ 66.5u 1.60 80.5u 1.60 81.5u 1.57 95.5u 1.57 96.5u 1.54)
 Rsup vsup vdd 0.5
 Vclkp clkp 0 PULSE(0 1 1u 2n 2n 2.498u 5u)
 Bclk clks 0 V = v(vdd) * v(clkp)
@@ -31,7 +31,7 @@ Rg1 seq_gear1 0 1k
 Rg2 seq_gear2 0 1k
 Rg3 seq_gear3 0 1k
 
-.tran 2n 170u 0 10n
+.tran 2n 110u 0 10n
 
 .control
 save v(vref) v(vdd) v(xdut.sh) v(xdut.mon_ok)

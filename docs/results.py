@@ -4,7 +4,8 @@
 
 Reads the run's spec/values.csv (every figure, where it was measured, schematic or extracted) and
 report.json (each row's status as the sign-off gave it, and the verdict), and the limits from
-signoff/batteryref.limits.toml; writes the table between the 'results' markers of README.md and of
+signoff/batteryref.limits.toml and the project's own rows in signoff/batteryref.toml (marked
+'own'); writes the table between the 'results' markers of README.md and of
 docs/datasheet.md. It judges nothing itself: the status column is the sign-off's.
 """
 
@@ -37,6 +38,7 @@ def short(value):
 
 def table(run):
     limits = tomllib.loads((ROOT / "signoff/batteryref.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/batteryref.toml").read_text()).get("spec", [])
     report = json.loads((run / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     found = {}
@@ -54,8 +56,10 @@ def table(run):
         "| row | limit | tt | slow | fast | status |",
         "|---|---|---|---|---|---|",
     ]
-    for spec in limits["spec"]:
-        name = spec["name"]
+    for spec in limits["spec"] + own:
+        name = spec["name"] + ("" if spec in limits["spec"] else " (own)")
+        found.setdefault(name, found.get(spec["name"], []))
+        items.setdefault(name, items.get(spec["name"], {}))
         cells = {corner: [] for corner in CORNERS}
         for line in found.get(name, []):
             corner = line["where"].split()[0].rstrip(",")
@@ -68,6 +72,10 @@ def table(run):
             status = f"stretch, {'met' if item.get('status') == 'pass' else 'missed'} (gates nothing)"
         if not found.get(name):
             status = "not built yet (pending)"
+        for corner in CORNERS:
+            values = [float(line["value"]) for line in found.get(name, []) if line["where"].startswith(corner)]
+            if len(values) > 3:
+                cells[corner] = [f"{short(min(values))} to {short(max(values))} ({len(values)} runs)"]
         row = [f"{name}", limit_text(spec)] + ["<br>".join(cells[c]) or "-" for c in CORNERS] + [status]
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines)

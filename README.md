@@ -13,18 +13,22 @@ yet, so every figure below is from the schematic.
         +-----v----v------+  en_sync   +-----------+ pb  +-------------+ vbe1, vbe2
         |    phase_gen    |----------->|  bias_gen |---->|  ptat_core  |-----------+
         | p1 p1e p2 sh shr|            | (beta mult|     | Q1 : 8 x Q2 |           |
-        +--+---------+----+            |  + supply | nb  +-------------+           |
+        +--+---------+----+            |  + coarse | nb  +-------------+           |
            | phases  | sh, shr         |  detector)|--+                          |
            v         |                 +-----+-----+  |   +-------------------------v---+
-  +--------------------------------+        | bias_ok  +-->|  sc_amp: opamp (2-stage,   |
+  +--------------------------------+        | coarse_ok+-->|  sc_amp: opamp (2-stage,   |
   |            sample_hold         |        v              |  lvt pair, p1 Miller cap), |
-  | track until avg, then average  |   +-----------+       |  sc_switches, cap_array    |
-  | k = 1/16; clamp while disabled |<--| seq_switch|       |  C1/C2 = 9.6, auto-zero    |
-  +---------------+----------------+   | header,   |       +-------------+--------------+
-                  |                    | rst_n,    |                     | oa_out
-                vref (2 pF load)       | clamps    |<--------------------+ (to S/H)
-                                       +--+-----+--+
-                                   rst_n |     ^ seq_ready, seq_avg
+  | track, then a running mean in  |   +-----------+       |  sc_switches, cap_array    |
+  | gears k = 1/2 .. 1/16 (Cs bank)|   | supply_mon|<------+  C1/C2 = 9.6, auto-zero    |
+  | clamp while disabled           |   | comparator| oa_out +-------------+--------------+
+  +---------------+----------------+   | vs vdd,   |                      | oa_out
+                  |          ^         | watchdog  |                      | (to S/H)
+                vref (2 pF)  |         +-----+-----+
+                             |   avg, gears  | mon_ok
+                             |         +-----v-----+
+                             +---------| seq_switch| header, rst_n, clamps
+                                       +--+-----^--+
+                                   rst_n |     | seq_ready, seq_avg, seq_gear1..3
                                          v     |
                                  +-------------------+
                                  | sequencer (RTL,   |---> ready
@@ -69,19 +73,22 @@ tt). Status is the sign-off's; the run's verdict was SIGNOFF FAIL.
 | slack_fast_hold | >= 0 ns | - | - | - | not built yet (pending) |
 <!-- end of results -->
 
-That run's FAIL came from the two wake rows at fast (the 1 ms and 300 us supply ramps), which
-were put on the pending list after it; with them there, `signoff run` ends SIGNOFF OPEN (CI).
-The datasheet (docs/datasheet.md) has the curves; docs/review.md maps the design review's findings
-to the tests that keep them; docs/design-notes.md records each design failure met, its cause and fix.
+Rows marked (own) are the project's: they hold the supply monitor's trips, ready over every
+instant of the wake cases, the noise at ready and the share step. The datasheet (docs/datasheet.md)
+has the curves; doc/design_review.rst and docs/review.md map the design reviews' findings to the
+tests that keep them; docs/design-notes.md records each design failure met, its cause and fix;
+doc/crossings.md holds the blocks' benches at the crossings of the corners (`make crossings`,
+outside CI).
 
 ## Two commands
 
     make sim     # the whole circuit at the typical corner: held VREF, ready time, supply current
     make test    # the tests: Python measurements (pytest) and the sequencer's Icarus bench
 
-`make sim` needs ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Python 3 with
-numpy, and PDK_ROOT holding sky130A; `.ci/run` installs the Python side into build/venv and runs
-`make test` and the sign-off. `make signoff` runs the sign-off alone.
+Both build build/venv with the Python packages the project imports (pytest, numpy, matplotlib)
+on first use; they need ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Python 3
+with venv, and PDK_ROOT holding sky130A. `.ci/run` calls the same targets and then the sign-off;
+`make signoff` runs the sign-off alone.
 
 ## Sign-off
 
@@ -99,7 +106,7 @@ not met or not built yet is listed, with its reason, in signoff/pending, which C
 | spice/ | one block a file, hand-written (cap_array.spice is typed out by gen_cap_array.py, beside it) |
 | rtl/sequencer.sv | the wake-up sequencer, synthesisable SystemVerilog |
 | benches/ | plain ngspice decks, one a bench |
-| batteryref/ | Python: runs ngspice, reads raw files, measures the held value, TC, wake and noise |
+| batteryref/ | Python: runs ngspice, reads raw files, measures the held value, TC, wake, noise, the monitor's trips and VREF against supply; make crossings |
 | tests/ | pytest tests (inputs in tests/cases/), the sequencer's Icarus bench, planted faults |
 | signoff/ | the sign-off configuration, the locked limits (a copy) and the pending list |
-| docs/ | review table, design notes, datasheet |
+| docs/, doc/ | datasheet, design notes, review tables, the crossings table |

@@ -12,9 +12,11 @@ bipolar core (Q1 : 8 x Q2); a switched-capacitor amplifier (C1/C2 = 9.6) adds VB
 difference of the two VBEs in its amplify phase (p2), and stores the op-amp's offset on C2 in its
 auto-zero phase (p1); a sample-and-hold gives a held VREF that the ADC's reference buffer (2 pF)
 reads at any time. A small sequencer (synthesisable SystemVerilog) counts clock cycles after its
-reset and raises `ready` (6 cycles), then switches the S/H from track to averaging (8 cycles,
-weight 1/16 a cycle). While `en` is low everything is off, VREF is clamped to vss and the
-sequencer's supply is switched off; the clock may keep running.
+reset: from the third cycle the S/H averages, as a running mean whose weight steps down in gears
+(1/2, 1/4, 1/8.4, then 1/16 a cycle), and after the sixth it raises `ready`. A supply monitor holds
+the sequencer in reset until the supply is high enough for a valid VREF and clears it if the clock
+stops. While `en` is low everything is off, VREF is clamped to vss and the sequencer's supply is
+switched off; the clock may keep running.
 
 ## Pins
 
@@ -25,7 +27,7 @@ sequencer's supply is switched off; the clock may keep running.
 | en | in | high: run; low: power down. Synchronised to clk inside (en_sync), cleared at once by en low |
 | vref | out | held reference, about 1.24 V; designed for a 2 pF load (the ADC's reference buffer) |
 | ready | out | high once VREF is valid; low while disabled or in reset |
-| rst_n, seq_ready, seq_avg, vdd_seq | internal | the sequencer's reset, outputs and switched supply (brought out for co-simulation) |
+| rst_n, seq_ready, seq_avg, seq_gear1..3, vdd_seq | internal | the sequencer's reset, outputs and switched supply (brought out for co-simulation) |
 
 ## Operating conditions
 
@@ -36,9 +38,13 @@ sequencer's supply is switched off; the clock may keep running.
 | clock | | 200 kHz | |
 | vref load | | 2 pF | |
 
-The supply detector in bias_gen holds the sequencer in reset until vdd is above 1.55 V (tt),
-1.60 V (slow) and 1.44 V (fast) (startup bench, 1 ms ramp; `signoff sim signoff/batteryref.toml
-startup --corner C`, 2026-12-25, schematic, with the corner's passives).
+The supply monitor (supply_mon) compares 0.75 of vdd with the amplifier's output late in every
+amplify phase and holds the sequencer in reset below its trip: ready rises once vdd has passed
+1.660 V and falls below 1.620 V (with the output at 1.24 V; the trips scale with VREF), at every
+corner (detector bench, `python -m batteryref.sim detector --corner C`, 2026-12-25, schematic).
+Below about 1.05 to 1.36 V a coarse detector in bias_gen keeps it in reset regardless, so no
+supply from zero up raises ready early. If the clock stops for about 8 us with `en` high, ready
+falls and the S/H returns to track mode until the clock has run for six cycles again.
 
 ## Electrical characteristics
 
@@ -89,18 +95,21 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
 
 ## Using it
 
-- Wait for `ready` before converting: it rises after VREF is within 0.1 % of its final value in
-  every wake case simulated at tt and slow (cold enable, re-enable, 1 us disables in either phase,
-  a stopped clock, supply ramps of 100 us, 300 us and 1 ms with en tied high) and in the enable
-  cases at fast. **Not met:** at fast, on a supply ramp with en tied high, ready comes early: 1.3,
-  6.2 and 158 us before VREF is valid on the 100 us, 300 us and 1 ms ramps (bottom plot; `signoff
-  run signoff/batteryref.toml`, 2026-12-25, schematic). Until
-  that is fixed, a user who ramps the supply with en high should toggle en once the supply is up.
-- Keep the clock running while enabled: the held value is refreshed once a cycle; if the clock
-  stops, VREF holds on 1 pF plus the load and droops by leakage.
-- A disable of any length resets the sequencer: ready falls at once with en.
-- The 2 pF load is part of the averaging weight (k = Cs / (Cs + Ch + Cload) = 1/16): a much
-  larger load slows the average and lowers its noise, a smaller one does the reverse.
+- Wait for `ready` before converting. It rises 6 clock cycles after the monitor's first good
+  decision, about 34 us after `en` (up to 5 us more with `en` at its worst phase against the
+  clock), and every simulated wake case holds VREF within 0.1 % of its final value whenever ready
+  is high: cold enable, re-enable, 1 us disables in either phase, a stopped clock, supply ramps of
+  100 us, 300 us and 1 ms with `en` tied high, the supply parked just above the trip with 20 mV
+  of ripple, and a step from 1.98 to 1.7 V while ready (wake bench).
+- **Noise at ready.** When ready rises the S/H has averaged only four samples: the estimated noise
+  is 592 uVrms at 27 C and 665 uVrms at 85 C (noise bench, `python -m batteryref.noise --corner
+  tt [--temp 85]`, 2026-12-25, schematic, an estimate), above the 300 uVrms of the steady state,
+  which it reaches after about 17 (27 C) and 21 (85 C) averaging cycles. Convert after that if
+  you need the full noise figure.
+- Keep the clock running while enabled: the held value is refreshed once a cycle.
+- A disable of any length resets the sequencer: ready falls before VREF is clamped.
+- The 2 pF load is part of the averaging weight (k = Cs / (Cs + Ch + Cload) = 1/16 in the last
+  gear): a much larger load slows the average and lowers its noise, a smaller one does the reverse.
 
 ## Not yet done
 
