@@ -4,7 +4,8 @@ Each level of the staircase lasts three cycles; its VREF is the held value at th
 one (track mode: one cycle's result). The reference is VREF at 1.98 V. Prints vref_<mV>_v for each
 level, err_<mV>_mv against the reference, and vdd_valid_v: the supply, interpolated between levels,
 below which VREF leaves 0.1 % of the reference (999 if no level is inside, the lowest level if all
-are); ripple_track_mv, VREF's peak-to-peak over the last cycle at 1.98 V (DR-3); mon_off_v, the highest level at whose end the supply monitor holds mon_ok low (its falling
+are); ripple_track_mv, VREF's peak-to-peak over the last cycle at 1.70 V (DR-3; the 1.98 V level
+starts at enable and may still be settling); mon_off_v, the highest level at whose end the supply monitor holds mon_ok low (its falling
 trip lies between that level and the next one up); and margin_mv = mon_off_v - vdd_valid_v, which
 must not be negative: below mon_off_v ready is low, above it VREF is valid.
 """
@@ -65,7 +66,7 @@ def main():
         if not top or len(pairs) < 3:
             raise measure.MeasureError("the staircase has no 1.98 V level or too few levels")
         reference = top[0]
-        end = pairs[0][2]
+        end = next(stop for level, _, stop in pairs if abs(level - 1.70) < 5e-3)
         period = np.median(np.diff(edges))
         window = (t >= end - period) & (t <= end - 20e-9)
         ripple = float(np.ptp(vec["v(vref)"][window]) * 1e3)
