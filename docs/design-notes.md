@@ -239,6 +239,26 @@ bench (`python -m batteryref.sim detector --corner C`).
   back high (both dip together before the latch regenerates, which had pulsed mon_ok low for
   20 ns): trips 1.660 V up and 1.620 V down at tt with oa_out at 1.24 V, clean.
 
+- The comparator's result flipped at the end of its window and cleared ok: at ff, 85 C, 1.7 V in the
+  held deck (crossings) and at 1.98 V and 1.54 V in the supply bench at fast (ok set at 1.54 V, 80 mV
+  below the trip) / after regeneration the weak tail holds the latch only loosely, and the edges at
+  p2's fall overturned it within one simulator step; ok and okb, with gate loads only, also
+  swapped in one 9 ns step with neither set nor clear active / a decision is taken only between
+  about 45 and 70 ns into the window (lateb from a second slow inverter, stop from a third), and
+  ok and okb carry their 10 fF of wire load: the supply bench at fast then makes every one of its
+  34 decisions right (`signoff`-style hand run with internals saved), and the detector bench gives
+  1.660 / 1.620 V at tt, slow and fast.
+- In the disable cases ready fell 1.3 ns after vref's clamp had pulled VREF out of its band
+  (dis_p1 at fast: ready_invalid 1.33 ns, `python -m batteryref.wake --corner fast`) / the clamp
+  hung on en_sync's first inverter while ready is four gates from en_sync / the clamp's gate rises
+  through a slow inverter, about 20 ns after en_sync falls.
+- The wake bench gave the clkhalt case a ready time of 190.7 us (wake_ready limit 40 us) / time
+  zero was en's rise, while ready is counted anew from the clock's restart / time zero of a case
+  is the later of en's last rise and a stopped clock's restart.
+- The supply bench found two levels of seven / its steps were found by the difference between
+  samples, and a 50 mV step over 1 us at a 10 ns step moves 0.5 mV a sample / levels are grouped by
+  the supply at the end of each hold phase.
+
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
 its held deck with more nodes saved.
@@ -247,6 +267,8 @@ its held deck with more nodes saved.
   each bad window supply_mon's regenerated StrongARM latch flipped (outn 0 to 1.2 V) within one
   time step that followed a 5 ns step (the held deck's maximum), 8 ns before the window's end,
   with no input, supply or clock moving; the same deck run to 30 us with a 1 ns maximum step kept
-  mon_ok high from the first decision, so the flip is most likely the simulator's / open, listed
-  for the lead: a held deck with a smaller maximum step, or a latch whose held state no single
-  step can overturn. The sign-off's own held runs use the same 5 ns step.
+  mon_ok high from the first decision, so the flip is most likely the simulator's / the latch's
+  decision is now captured only between about 45 and 70 ns into the window (section Supply
+  monitor); the held deck at ff, 85 C, 1.7 V rerun on that design (`python -m batteryref.crossings
+  --bench held --crossing ff_85c_1p7v`): ready 33.7 us, VREF 1.2373 V. The other crossings in
+  doc/crossings.md were run on the design before that change and before the S/H's final gear bank.
