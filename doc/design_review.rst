@@ -120,7 +120,9 @@ device runs. Figures are schematic (hand-written SPICE, ngspice 45, kit models),
      - A stopped clock leaves ready high over a drooping hold
      - moderate
      - Clock watchdog in supply_mon: a timer charged in each phase and emptied in the other;
-       a phase held for about 8 us clears mon_ok, so ready and avg fall (track mode)
+       a phase held too long clears mon_ok, so ready and avg fall (track mode): ready fell 6.1 us
+       after the clock stopped low at fast (``python -m batteryref.wake --corner fast --case
+       clkhalt``, before the S/H's final gear bank)
      - wake case clkhalt (clock stopped low 100 us with en high), every corner
    * - DR-17
      - Share switch steps the held output by -0.2 to -0.3 mV each cycle

@@ -43,8 +43,8 @@ amplify phase and holds the sequencer in reset below its trip: ready rises once 
 1.660 V and falls below 1.620 V (with the output at 1.24 V; the trips scale with VREF), at every
 corner (detector bench, `python -m batteryref.sim detector --corner C`, 2026-12-25, schematic).
 Below about 1.05 to 1.36 V a coarse detector in bias_gen keeps it in reset regardless, so no
-supply from zero up raises ready early. If the clock stops for about 8 us with `en` high, ready
-falls and the S/H returns to track mode until the clock has run for six cycles again.
+supply from zero up raises ready early. If the clock stops with `en` high, ready falls within a
+few microseconds (6.1 us at fast, wake bench) and the S/H returns to track mode until the clock has run for six cycles again.
 
 ## Electrical characteristics
 
