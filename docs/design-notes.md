@@ -247,7 +247,7 @@ bench (`python -m batteryref.sim detector --corner C`).
   about 45 and 70 ns into the window (lateb from a second slow inverter, stop from a third), and
   ok and okb carry their 10 fF of wire load: the supply bench at fast then makes every one of its
   34 decisions right (`signoff`-style hand run with internals saved), and the detector bench gives
-  1.660 / 1.620 V at tt, slow and fast.
+  1.660 V up at tt, slow and fast and 1.620 / 1.624 / 1.620 V down (before the stop signal was added).
 - In the disable cases ready fell 1.3 ns after vref's clamp had pulled VREF out of its band
   (dis_p1 at fast: ready_invalid 1.33 ns, `python -m batteryref.wake --corner fast`) / the clamp
   hung on en_sync's first inverter while ready is four gates from en_sync / the clamp's gate rises
