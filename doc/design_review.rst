@@ -150,7 +150,7 @@ device runs. Figures are schematic (hand-written SPICE, ngspice 45, kit models),
    * - DR-21
      - Supply detector chatters at its trip
      - moderate
-     - supply_mon's comparator switches its divider tap once ok: 40 mV of hysteresis (1.660 V up,
+     - supply_mon's comparator switches its divider tap once ok: 36 to 40 mV of hysteresis (1.660 V up,
        1.620 to 1.624 V down with oa_out at 1.24 V, detector bench, tt, slow and fast)
      - wake case park (20 mV of 200 kHz ripple, ready must rise once); detector hyst_mv
    * - DR-22
