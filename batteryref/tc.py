@@ -16,7 +16,7 @@ from pathlib import Path
 from . import held, measure, raw, run
 
 TEMPS = [-20, 0, 15, 27, 45, 65, 85]
-WORKERS = 2             # ngspice runs side by side, one thread each
+WORKERS = 4             # ngspice runs side by side, one thread each
 
 
 def label(temp):

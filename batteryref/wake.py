@@ -62,7 +62,7 @@ CASES = {
 # The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
 # bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).
 TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
-WORKERS = 2             # ngspice runs side by side (one thread each); the longest cases start first
+WORKERS = 4             # ngspice runs side by side (one thread each); the longest cases start first
 
 
 def simulate(name, folder, header, cells, corner):
