@@ -40,7 +40,7 @@ Rg1 seq_gear1_s seq_gear1 1k
 Rg2 seq_gear2_s seq_gear2 1k
 Rg3 seq_gear3_s seq_gear3 1k
 
-.tran 2n 68u 0 5n
+.tran 2n 68u 0 20n
 
 .control
 save v(vref) v(en) v(ready) v(vdd) i(Vsup) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(xdut.mon_ok) v(xdut.coarse_ok) v(rst_n)

@@ -259,6 +259,16 @@ bench (`python -m batteryref.sim detector --corner C`).
   samples, and a 50 mV step over 1 us at a 10 ns step moves 0.5 mV a sample / levels are grouped by
   the supply at the end of each hold phase.
 
+- A clean-clone CI run was on course to pass two hours: held decks took 10 to 12 minutes each with
+  eight at once, and the tc bench had hit its 30-minute time-out in a hand sign-off run / the
+  supply monitor adds about 40 % to every whole-circuit step (held, 30 us at tt: 267 s with it, 193
+  s without, one run each at the same load), and the new benches (supply, detector with 30
+  samples at two corners, three new wake cases) add their own / the held deck's largest step is 20
+  ns, as the wake deck's (held at fast, 5 and 20 ns: VREF 1.2378 V both, fixed point within 0.01 mV,
+  residue -0.0295 and -0.0291 mV, 7.1 and 5.9 minutes), the detector's staircase spans 1.60 to 1.70
+  V in 5 mV steps (trips unchanged at tt: 1.660 and 1.620 V), and wake and tc run four decks at a
+  time with time-outs of 110 and 60 minutes.
+
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
 its held deck with more nodes saved.
