@@ -50,7 +50,7 @@ Rg3 seq_gear3_s seq_gear3 1k
 
 .control
 save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
-* Largest step 20 ns (the held bench keeps 5 ns): the cold and 1 ms ramp cases at tt give the
+* Largest step 20 ns (the held bench too): the cold and 1 ms ramp cases at tt give the
 * same figures at 5 and 20 ns (finals within 3 uV, times within 10 ns) in half the run time.
 tran 2n $&t_stop 0 20n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
