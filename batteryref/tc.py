@@ -1,4 +1,4 @@
-"""The tc bench: the held deck at seven temperatures, and the box-method TC of the held VREF.
+"""The tc bench: the held deck at five temperatures, and the box-method TC of the held VREF.
 
 Run by the sign-off tool as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
 works in $SIGNOFF_DIR), or by hand at a locked corner:  python -m batteryref.tc --corner tt
@@ -15,7 +15,7 @@ from pathlib import Path
 
 from . import held, measure, raw, run
 
-TEMPS = [-20, 0, 15, 27, 45, 65, 85]
+TEMPS = [-20, 15, 27, 55, 85]      # the ends, the peak of VREF(T) near 15 C, and two between
 WORKERS = 4             # ngspice runs side by side, one thread each
 
 

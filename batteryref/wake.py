@@ -46,18 +46,18 @@ TOLERANCE = 1e-3         # VREF valid within 0.1 % of its final value
 PERIOD = 5e-6
 # name: (.param overrides). Edges sit away from the clock's edges (clock rises at 1 us + k*5 us).
 CASES = {
-    "cold": {"t_en": 10.3e-6, "t_stop": 100e-6},
-    "reenable": {"t_en": 10.3e-6, "t_off": 80.3e-6, "t_on2": 100.3e-6, "t_stop": 180e-6},
-    "dis_p1": {"t_en": 10.3e-6, "t_off": 81.5e-6, "t_on2": 82.5e-6, "t_stop": 160e-6},
-    "dis_p2": {"t_en": 10.3e-6, "t_off": 84.0e-6, "t_on2": 85.0e-6, "t_stop": 160e-6},
-    "clkstop": {"t_en": 10.3e-6, "t_clk_off": 80.0e-6, "t_off": 82.3e-6, "t_on2": 84.3e-6,
-                "t_clk_on": 87.3e-6, "t_stop": 170e-6},
-    "ramp100": {"t_ramp": 100e-6, "t_stop": 190e-6},
-    "ramp300": {"t_ramp": 300e-6, "t_stop": 390e-6},
-    "ramp1000": {"t_ramp": 1000e-6, "t_stop": 1090e-6},
-    "park": {"t_en": 10.3e-6, "ripple": 0.010, "t_stop": 110e-6},
-    "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 70.5e-6, "t_stop": 130e-6},
-    "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 70.0e-6, "t_clk_on": 170.0e-6, "t_stop": 260e-6},
+    "cold": {"t_en": 10.3e-6, "t_stop": 85e-6},
+    "reenable": {"t_en": 10.3e-6, "t_off": 60.3e-6, "t_on2": 80.3e-6, "t_stop": 155e-6},
+    "dis_p1": {"t_en": 10.3e-6, "t_off": 61.5e-6, "t_on2": 62.5e-6, "t_stop": 140e-6},
+    "dis_p2": {"t_en": 10.3e-6, "t_off": 64.0e-6, "t_on2": 65.0e-6, "t_stop": 140e-6},
+    "clkstop": {"t_en": 10.3e-6, "t_clk_off": 60.0e-6, "t_off": 62.3e-6, "t_on2": 64.3e-6,
+                "t_clk_on": 67.3e-6, "t_stop": 145e-6},
+    "ramp100": {"t_ramp": 100e-6, "t_stop": 180e-6},
+    "ramp300": {"t_ramp": 300e-6, "t_stop": 380e-6},
+    "ramp1000": {"t_ramp": 1000e-6, "t_stop": 1060e-6},
+    "park": {"t_en": 10.3e-6, "ripple": 0.010, "t_stop": 95e-6},
+    "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 60.5e-6, "t_stop": 110e-6},
+    "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 55.0e-6, "t_clk_on": 155.0e-6, "t_stop": 235e-6},
 }
 # The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
 # bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).

@@ -11,7 +11,8 @@ held: batteryref whole circuit at one corner: held VREF at the end of the hold p
 .include ../spice/sc_amp.spice
 .include ../spice/batteryref.spice
 .param vdd=1.8
-.option method=gear
+* KLU: the same VREF within 0.01 mV, about a fifth less run time (held, 30 us at tt)
+.option method=gear klu
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5

@@ -7,7 +7,8 @@ supply: held VREF against supply, the whole circuit in track mode on a falling s
 .include ../spice/sc_amp.spice
 .include ../spice/batteryref.spice
 .param vdd=1.8
-.option method=gear
+* KLU: the same VREF within 0.01 mV, about a fifth less run time (held, 30 us at tt)
+.option method=gear klu
 
 * staircase: 15 us a level, each step 1 us long and inside p1 (0.5 us into a cycle)
 Vsup vsup 0 PWL(0 1.98 20.5u 1.98 21.5u 1.70 35.5u 1.70 36.5u 1.66 50.5u 1.66 51.5u 1.63 65.5u 1.63

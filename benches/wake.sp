@@ -16,7 +16,8 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 t_stop=100u
 .param v_base={vdd} v_after={v_base} t_step=1 ripple=0
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
-.option method=gear
+* KLU: the same VREF within 0.01 mV, about a fifth less run time (held, 30 us at tt)
+.option method=gear klu
 .csparam t_stop={t_stop}
 
 Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + max(t_ramp, 1n)} {v_base} {t_step} {v_base} {t_step + 1u} {v_after})

@@ -267,7 +267,11 @@ bench (`python -m batteryref.sim detector --corner C`).
   ns, as the wake deck's (held at fast, 5 and 20 ns: VREF 1.2378 V both, fixed point within 0.01 mV,
   residue -0.0295 and -0.0291 mV, 7.1 and 5.9 minutes), the detector's staircase spans 1.60 to 1.70
   V in 5 mV steps (trips unchanged at tt: 1.660 and 1.620 V), and wake and tc run four decks at a
-  time with time-outs of 110 and 60 minutes.
+  time with time-outs of 110 and 60 minutes. That still left about two hours by a count of the
+  sign-off's queue / the whole-circuit decks solve with KLU (held, 30 us at tt: 3.7 against 4.7
+  minutes, VREF within 0.01 mV), the wake cases are cut to a few cycles after the averaging's last
+  gear, and tc reads five temperatures (-20, 15, 27, 55, 85 C: the ends, the peak of VREF(T) near
+  15 C and two between; the box TC has over 40 ppm/C of margin).
 
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
