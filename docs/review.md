@@ -1,5 +1,9 @@
 # Review findings and the tests that keep them
 
+The statuses below are those of the previous landing's sign-off run. DR-13 to DR-22 and the
+findings of the supply monitor's review, with what became of DR-12's ramp cases, are in
+doc/design_review.rst.
+
 Each finding of the plan's design review (DR-1 to DR-12, the architecture's review of the plan) with
 the test or run in this project that covers it, and its status on the schematic. Figures name
 their run; "schematic" means the hand-written SPICE blocks, not an extracted layout (none is drawn
