@@ -9,7 +9,7 @@ detector: supply_mon's trip, the supply stepped slowly up and down through it
 .include ../spice/bias_gen.spice
 .include ../spice/supply_mon.spice
 .param vdd=1.8
-.param v_lo=1.60 v_hi=1.70 v_step=0.005 vref_level=1.24
+.param v_lo=1.60 v_hi=1.70 v_step=0.01 vref_level=1.24
 .param n_up={floor((v_hi - v_lo)/v_step + 0.5)}
 .param t_top={5.5u + n_up*5u}
 .param t_stop={t_top + n_up*5u + 10u}

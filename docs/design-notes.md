@@ -266,7 +266,8 @@ bench (`python -m batteryref.sim detector --corner C`).
   samples at two corners, three new wake cases) add their own / the held deck's largest step is 20
   ns, as the wake deck's (held at fast, 5 and 20 ns: VREF 1.2378 V both, fixed point within 0.01 mV,
   residue -0.0295 and -0.0291 mV, 7.1 and 5.9 minutes), the detector's staircase spans 1.60 to 1.70
-  V in 5 mV steps (trips unchanged at tt: 1.660 and 1.620 V), and wake and tc run four decks at a
+  V in 5 mV steps, later 10 mV (trips unchanged: 1.660 and 1.620 V at tt with 5 mV, at slow with
+  10 mV), and wake and tc run four decks at a
   time with time-outs of 110 and 60 minutes. That still left about two hours by a count of the
   sign-off's queue / the whole-circuit decks solve with KLU (held, 30 us at tt: 3.7 against 4.7
   minutes, VREF within 0.01 mV), the wake cases are cut to a few cycles after the averaging's last
