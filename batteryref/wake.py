@@ -6,7 +6,7 @@ Cases (benches/wake.sp takes them as .param overrides):
   dis_p1      a 1 us disable that starts inside p1
   dis_p2      a 1 us disable that starts inside p2
   clkstop     the clock stops, en falls for 2 us and rises, the clock restarts 3 us later
-  ramp100     vdd ramps from 0 in 100 us with en tied high (follows vdd)
+  ramp100     vdd ramps at vdd/100 us with en tied high (follows vdd), from 0.9 V (reached in 10 us)
   ramp300     the same in 300 us
   ramp1000    the same in 1 ms
   park        vdd parked 10 mV above the supply monitor's rising trip, with 20 mV of 200 kHz ripple
@@ -52,9 +52,9 @@ CASES = {
     "dis_p2": {"t_en": 10.3e-6, "t_off": 64.0e-6, "t_on2": 65.0e-6, "t_stop": 140e-6},
     "clkstop": {"t_en": 10.3e-6, "t_clk_off": 60.0e-6, "t_off": 62.3e-6, "t_on2": 64.3e-6,
                 "t_clk_on": 67.3e-6, "t_stop": 145e-6},
-    "ramp100": {"t_ramp": 100e-6, "t_stop": 180e-6},
-    "ramp300": {"t_ramp": 300e-6, "t_stop": 380e-6},
-    "ramp1000": {"t_ramp": 1000e-6, "t_stop": 1060e-6},
+    "ramp100": {"t_ramp": 100e-6},
+    "ramp300": {"t_ramp": 300e-6},
+    "ramp1000": {"t_ramp": 1000e-6},
     "park": {"t_en": 10.3e-6, "ripple": 0.010, "t_stop": 95e-6},
     "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 60.5e-6, "t_stop": 110e-6},
     "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 55.0e-6, "t_clk_on": 155.0e-6, "t_stop": 235e-6},
@@ -65,8 +65,20 @@ TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
 WORKERS = 4             # ngspice runs side by side (one thread each); the longest cases start first
 
 
-def simulate(name, folder, header, cells, corner):
-    params = dict(CASES[name])
+KNEE_V = 0.9             # wake.sp: below this the ramps rise in 10 us
+AFTER_RAMP = 80e-6       # a ramp case runs this long after vdd reaches its level
+
+
+def stop_time(name, vdd):
+    """End of a case: its own, or for a ramp 80 us after vdd reaches the corner's level."""
+    case = CASES[name]
+    if "t_ramp" in case:
+        return 1e-6 + 10e-6 + case["t_ramp"] * (vdd - KNEE_V) / vdd + AFTER_RAMP
+    return case["t_stop"]
+
+
+def simulate(name, folder, header, cells, corner, vdd):
+    params = dict(CASES[name]) | {"t_stop": stop_time(name, vdd)}
     if name == "park":
         params["v_base"] = TRIP_UP_V[corner] + 0.010
     extra = "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
@@ -125,8 +137,8 @@ def main(argv=None):
     names = args.case or list(CASES)
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
-            longest = sorted(names, key=lambda name: -CASES[name]["t_stop"])
-            runs = dict(zip(longest, pool.map(lambda name: simulate(name, folder, header, cells, corner), longest)))
+            longest = sorted(names, key=lambda name: -stop_time(name, vdd))
+            runs = dict(zip(longest, pool.map(lambda name: simulate(name, folder, header, cells, corner, vdd), longest)))
         found = {name: figures(runs[name], vdd, "t_ramp" in CASES[name], CASES[name].get("t_clk_on")) for name in names}
     except (run.SimError, raw.RawError, measure.MeasureError) as error:
         print(f"error: wake: {error}")

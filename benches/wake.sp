@@ -1,7 +1,8 @@
 wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake sets the case)
 * The circuit, loads and sequencer co-simulation are those of the held bench. The stimuli take
 * their shape from .params, which batteryref.wake overrides for each case:
-*   t_ramp          vdd ramps from 0 in t_ramp (0: vdd is at v_base from the start)
+*   t_ramp          vdd ramps at v_base/t_ramp (0: vdd is at v_base from the start); below v_knee,
+*                   where no block can run, it rises in 10 us, to shorten the deck
 *   v_base          the supply's level (default {vdd}); v_after, t_step: it moves to v_after in
 *                   1 us from t_step; ripple: amplitude of a 200 kHz sine on it
 *   t_en            en rises (en is tied high, following vdd, when t_ramp > 0)
@@ -14,13 +15,15 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .include ../spice/batteryref.spice
 .param vdd=1.8
 .param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 t_stop=100u
-.param v_base={vdd} v_after={v_base} t_step=1 ripple=0
+.param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9
+.param t_knee={t_ramp > 0 ? 10u : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
 * KLU: the same VREF within 0.01 mV, about a fifth less run time (held, 30 us at tt)
 .option method=gear klu
 .csparam t_stop={t_stop}
 
-Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + max(t_ramp, 1n)} {v_base} {t_step} {v_base} {t_step + 1u} {v_after})
+Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + t_knee} {t_ramp > 0 ? v_knee : v_base} {1u + t_knee + t_rest} {v_base}
++ {t_step} {v_base} {t_step + 1u} {v_after})
 Bsup vsup 0 V = v(vbase) + {ripple}*sin(6.283185307e5*time)
 Rsup vsup vdd 0.5
 Vclkp clkp 0 PULSE(0 1 1u 2n 2n 2.498u 5u)
@@ -51,9 +54,9 @@ Rg3 seq_gear3_s seq_gear3 1k
 
 .control
 save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
-* Largest step 20 ns (the held bench too): the cold and 1 ms ramp cases at tt give the
-* same figures at 5 and 20 ns (finals within 3 uV, times within 10 ns) in half the run time.
-tran 2n $&t_stop 0 20n
+* Largest step 40 ns: the cold and 1 ms ramp cases at tt gave the same figures at 5 and 20 ns
+* (finals within 3 uV, times within 10 ns); 40 ns was taken for CI time without that comparison.
+tran 2n $&t_stop 0 40n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 .endc
 .end

@@ -110,7 +110,7 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
   decision, about 34 us after `en` (up to 5 us more with `en` at its worst phase against the
   clock), and every simulated wake case holds VREF within 0.1 % of its final value whenever ready
   is high: cold enable, re-enable, 1 us disables in either phase, a stopped clock, supply ramps of
-  100 us, 300 us and 1 ms with `en` tied high, the supply parked just above the trip with 20 mV
+  100 us, 300 us and 1 ms (at those rates from 0.9 V up) with `en` tied high, the supply parked just above the trip with 20 mV
   of ripple, and a step from 1.98 to 1.7 V while ready (wake bench).
 - **Noise at ready.** When ready rises the S/H has averaged only four samples: the estimated noise
   is 592 uVrms at 27 C and 665 uVrms at 85 C (noise bench, `python -m batteryref.noise --corner

@@ -272,7 +272,14 @@ bench (`python -m batteryref.sim detector --corner C`).
   sign-off's queue / the whole-circuit decks solve with KLU (held, 30 us at tt: 3.7 against 4.7
   minutes, VREF within 0.01 mV), the wake cases are cut to a few cycles after the averaging's last
   gear, and tc reads five temperatures (-20, 15, 27, 55, 85 C: the ends, the peak of VREF(T) near
-  15 C and two between; the box TC has over 40 ppm/C of margin).
+  15 C and two between; the box TC has over 40 ppm/C of margin). A clean-clone CI run of that state
+  then had the three wake benches (twelve decks) and the three tc benches running together at a
+  load of 26 on 8 cores: after 24 minutes no wake deck had finished, and the 1 ms ramps were on
+  course for the 110-minute time-out / the whole-circuit decks are too slow for eleven wake cases at
+  three corners in CI / the ramps keep their rate (vdd / t_ramp) from 0.9 V up and rise to 0.9 V in
+  10 us, where no block can run (the DR-22 pulse was at 1.05 V and up), and end 80 us after vdd
+  reaches its level; the wake deck's largest step is 40 ns. Neither change was compared with the
+  earlier deck, and no whole CI run of it finished before this stop.
 
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
