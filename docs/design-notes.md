@@ -279,7 +279,9 @@ bench (`python -m batteryref.sim detector --corner C`).
   three corners in CI / the ramps keep their rate (vdd / t_ramp) from 0.9 V up and rise to 0.9 V in
   10 us, where no block can run (the DR-22 pulse was at 1.05 V and up), and end 80 us after vdd
   reaches its level; the wake deck's largest step is 40 ns. Neither change was compared with the
-  earlier deck, and no whole CI run of it finished before this stop.
+  earlier deck; ramp100 at fast on it (`python -m batteryref.wake --corner fast --case ramp100`,
+  looked at over the whole run): settle 5.9 us, ready 29.6 us, lead +23.7 us, no instant of ready
+  over an invalid VREF, 7.6 minutes. No whole CI run of this state finished before this stop.
 
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
