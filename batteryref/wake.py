@@ -65,7 +65,7 @@ TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
 WORKERS = 4             # ngspice runs side by side (one thread each); the longest cases start first
 
 
-KNEE_V = 0.9             # wake.sp: below this the ramps rise in 10 us
+KNEE_V = 0.9             # handed to wake.sp: below this the ramps rise in 10 us
 AFTER_RAMP = 80e-6       # a ramp case runs this long after vdd reaches its level
 
 
@@ -78,7 +78,7 @@ def stop_time(name, vdd):
 
 
 def simulate(name, folder, header, cells, corner, vdd):
-    params = dict(CASES[name]) | {"t_stop": stop_time(name, vdd)}
+    params = dict(CASES[name]) | {"t_stop": stop_time(name, vdd), "v_knee": KNEE_V}
     if name == "park":
         params["v_base"] = TRIP_UP_V[corner] + 0.010
     extra = "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
