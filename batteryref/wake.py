@@ -66,15 +66,25 @@ WORKERS = 4             # ngspice runs side by side (one thread each); the longe
 
 
 KNEE_V = 0.9             # handed to wake.sp: below this the ramps rise in 10 us
-AFTER_RAMP = 80e-6       # a ramp case runs this long after vdd reaches its level
+AFTER_RAMP = 30e-6       # a ramp case runs at least this long after vdd reaches its level,
+AFTER_ZERO = 75e-6       # and this long after its time zero: ready, the last gear and two held values
 
 
 def stop_time(name, vdd):
-    """End of a case: its own, or for a ramp 80 us after vdd reaches the corner's level."""
+    """End of a case: its own, or for a ramp the later of 30 us after vdd reaches the corner's level
+    and 75 us after it crosses the level of time zero (the wake's ready and last gear, plus the two
+    held values that the final is read from)."""
     case = CASES[name]
     if "t_ramp" in case:
-        return 1e-6 + 10e-6 + case["t_ramp"] * (vdd - KNEE_V) / vdd + AFTER_RAMP
+        rate = vdd / case["t_ramp"]
+        start = 1e-6 + 10e-6
+        return max(start + (vdd - KNEE_V) / rate + AFTER_RAMP, start + (zero_level(vdd) - KNEE_V) / rate + AFTER_ZERO)
     return case["t_stop"]
+
+
+def zero_level(vdd):
+    """The supply at which a ramp case's time zero falls: 1.7 V, or 0.99 of a lower corner's vdd."""
+    return min(1.7, 0.99 * vdd)
 
 
 def simulate(name, folder, header, cells, corner, vdd):
@@ -98,7 +108,7 @@ def figures(vec, vdd, ramp, restart=None):
     t, vref, ready, supply = vec["time"], vec["v(vref)"], vec["v(ready)"], vec["v(vdd)"]
     half = vdd / 2
     if ramp:
-        t0 = measure.crossings(t, supply, min(1.7, 0.99 * vdd))[0]
+        t0 = measure.crossings(t, supply, zero_level(vdd))[0]
     else:
         t0 = measure.crossings(t, vec["v(en)"], half)[-1]
     if restart is not None:

@@ -18,8 +18,9 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9
 .param t_knee={t_ramp > 0 ? 10u : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
-* KLU: the same VREF within 0.01 mV, about a fifth less run time (held, 30 us at tt)
-.option method=gear klu
+* Sparse, not KLU: with KLU the disabled circuit took 46 Newton iterations a time point here (cold at
+* fast: 3 us in 9 minutes), where the held deck, driven by plain sources, does not.
+.option method=gear
 .csparam t_stop={t_stop}
 
 Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + t_knee} {t_ramp > 0 ? v_knee : v_base} {1u + t_knee + t_rest} {v_base}
@@ -56,6 +57,10 @@ Rg3 seq_gear3_s seq_gear3 1k
 save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 * Largest step 40 ns: the cold and 1 ms ramp cases at tt gave the same figures at 5 and 20 ns
 * (finals within 3 uV, times within 10 ns); 40 ns was taken for CI time without that comparison.
+* Truncation tolerance 7, SPICE's own default, which ngspice lowers to 1 when XSPICE parts are in:
+* cold at fast gave ready 35.704 us at 1, 3 and 7, finals 1.23758 / 1.23753 / 1.23724 V, and a
+* settle time one cycle shorter at 3 and 7 than at 1 (12.5 against 7.7 us); 1.8 times faster than 1.
+set xtrtol=7
 tran 2n $&t_stop 0 40n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 .endc

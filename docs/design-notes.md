@@ -296,3 +296,16 @@ its held deck with more nodes saved.
   monitor); the held deck at ff, 85 C, 1.7 V rerun on that design (`python -m batteryref.crossings
   --bench held --crossing ff_85c_1p7v`): ready 33.7 us, VREF 1.2373 V. The other crossings in
   doc/crossings.md were run on the design before that change and before the S/H's final gear bank.
+- The CI run of that state did not finish in its two hours / with KLU, the wake deck in its
+  disabled state took 46 Newton iterations a time point (cold at fast: 3 us in 9 minutes; hand run,
+  `rusage all`): its supply, clock and en are behavioural sources that follow the supply, and the
+  same deck with a plain supply source, or without KLU, takes 2 a point; the held and supply decks,
+  which solve with KLU, ran at their usual speed / the wake deck solves with Sparse. It also runs at
+  a truncation tolerance of 7 (`set xtrtol=7`), SPICE's default, which ngspice lowers to 1 when
+  XSPICE parts (the sequencer's co-simulation) are in: cold at fast gave ready 35.704 us at 1, 3 and
+  7, finals 1.23758 / 1.23753 / 1.23724 V and settle 12.5 / 7.7 / 7.7 us (one cycle: VREF's step
+  into the band lies within a few tens of uV of its edge), in 5.7 / 4.7 / 3.2 minutes. At 7, ramp100
+  and dis_p1 at fast gave no instant of ready over an invalid VREF (ready 29.6 and 28.5 us). The
+  held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
+  fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
+  their time zero, whichever is later.
