@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches that the sign-off runs call python3: the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff crossings rtl venv clean
+.PHONY: all sim test signoff crossings rtl venv layout clean
 
 all: rtl venv
 
@@ -42,6 +42,14 @@ signoff: rtl venv
 # Each block's shortest bench at the crossings; writes doc/crossings.md.
 crossings: rtl venv
 	$(PYTHON) -m batteryref.crossings
+
+# Layouts, one Magic Tcl script a block from the kit's generators; cap_array reads its map from the netlist.
+layout: build/layout/cap_array.gds
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+build/layout/cap_array.gds: spice/cap_array.spice
 
 # Generated test input: the raw files of tests/cases/held_wave.sp.
 tests/cases/held_wave.raw: tests/cases/held_wave.sp

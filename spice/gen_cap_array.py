@@ -66,6 +66,8 @@ def main():
     w("* also the one shielded by the bottom plate from the substrate.")
     w("* Dummies (both plates on vss): %d spare grid units and a ring of %d around the grid," % (spare, 2 * (COLS + 2) + 2 * ROWS))
     w("* so every active unit sees the same neighbours in etch.")
+    w("* The array is drawn (layout/cap_array.tcl): its wiring comes from the extraction, so the")
+    w("* schematic carries no estimated wire load.")
     w("*")
     w("* Map (row 0 at the top; A = C1, B = C2, D = dummy; the outer ring is all D):")
     for r in range(ROWS):
@@ -89,9 +91,6 @@ def main():
     for r, c in ring:
         w("XCR_r%sc%s vss vss sky130_fd_pr__cap_mim_m3_1 %s $ ring dummy: same size, equal etch for the edge units" % (
             str(r).replace("-", "m"), str(c).replace("-", "m"), dims))
-    w("Cw_x x vss 20f $ estimated wire load: x runs over the array")
-    w("Cw_pa pa vss 20f $ estimated wire load: plate A bus over the array")
-    w("Cw_pb pb vss 10f $ estimated wire load: plate B bus")
     w(".ends cap_array")
     print("\n".join(out))
 

@@ -309,3 +309,17 @@ its held deck with more nodes saved.
   held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
   fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
   their time zero, whichever is later.
+
+## Layout
+Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, made by
+`make layout`), in `signoff run signoff/cap_array.toml` at tt, slow and fast on 2026-12-25.
+- LVS of cap_array failed with "the schematic holds ideal elements, which can't be drawn: Cw_x,
+  Cw_pa, Cw_pb" / the schematic still carried the estimated wire loads of the undrawn array /
+  spice/gen_cap_array.py no longer writes them, and the extraction gives the wiring: 862 fF in
+  all, of which 105 fF from x to vss (estimated: 20 fF on x, 20 fF on pa, 10 fF on pb).
+- The spec check stopped with "no binding row is measured by a bench" / a configuration of kind
+  analog needs a row from a bench, and the area row is a size row / benches/cap_ratio.sp measures
+  C1 and C2 by the AC current into x at 100 kHz, and the row x_pb_excess bounds C2 less 10/96 of C1
+  within 1 fF: 0.153 / 0.157 / 0.157 fF at tt / slow / fast.
+- The spec check then stopped with "the deck of bench cap_ratio never uses {vdd}" / the array has
+  no supply / the row gives that reason.
