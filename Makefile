@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches that the sign-off runs call python3: the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff crossings rtl venv clean
+.PHONY: all sim test signoff crossings rtl venv clean layout
 
 all: rtl venv
 
@@ -46,6 +46,12 @@ crossings: rtl venv
 # Generated test input: the raw files of tests/cases/held_wave.sp.
 tests/cases/held_wave.raw: tests/cases/held_wave.sp
 	cd tests/cases && ngspice -b held_wave.sp >/dev/null
+
+# Layouts, each drawn by its own Magic script from the kit's device generators.
+layout: build/layout/sc_switches.gds
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 
 clean:
 	rm -rf $(BUILD)

@@ -309,3 +309,22 @@ its held deck with more nodes saved.
   held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
   fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
   their time zero, whichever is later.
+
+## Layout
+Figures are from the extracted layout (Magic, capacitance only), from `make layout` and
+`signoff run signoff/sc_switches.toml` on 2026-12-25 at tt, slow and fast, unless named otherwise.
+- sc_switches: the GDS cell came out named build/layout/sc_switches / Magic's `save` with a path
+  names the cell after the path / the script changes into build/layout and saves by name.
+- sc_switches: a two-finger nfet at L=0.15 drawn with its gate contacts on top only still had one
+  finger's contact at the bottom, and the two gates were not joined / below 0.26 um of gate length
+  the kit's generator alternates the contacts from finger to finger / SA2's nfet half is drawn as
+  two nfets of W=4 side by side, which netgen merges into the schematic's W=8. The pfet half
+  (L=0.35) keeps two fingers with both contacts on top, tied by a metal1 bar.
+- sc_switches: the sign-off ended SIGNOFF FAIL, "no binding row is measured by a bench", with the
+  area row alone / kind analog needs at least one binding row measured by a bench / the x_coupling
+  bench (benches/x_coupling.sp) measures the capacitance from x to pb and fb with every switch
+  open: 1.18 fF at each corner (row: 2 fF at most), about zero on the schematic. Sfb's own source
+  and drain strips give 1.12 fF of it (0.66 fF for the nfet, 0.46 fF for the pfet, each drawn and
+  extracted alone by hand in Magic), and the extraction gives no capacitance from x to pb.
+- x_coupling deck: ngspice stopped with "indexing a scalar" / a one-point AC sweep gives a scalar,
+  so `imag(i(vx))[0]` fails / the deck takes the scalar without an index.
