@@ -44,10 +44,10 @@ crossings: rtl venv
 	$(PYTHON) -m batteryref.crossings
 
 # Layouts, one Magic Tcl script a block from the kit's generators; cap_array reads its map from the netlist.
-layout: build/layout/cap_array.gds
+layout: build/layout/opamp.gds build/layout/sc_switches.gds build/layout/cap_array.gds
 
 build/layout/%.gds: layout/%.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 
 build/layout/cap_array.gds: spice/cap_array.spice
 
