@@ -3,6 +3,7 @@
 #   make test      the project's tests (Python measurements, the sequencer's logic benches)
 #   make signoff   the sign-off, whole (minutes; CI runs it)
 #   make crossings each block's shortest bench at the crossings of the corners (outside CI)
+#   make layout    the drawn blocks' GDS and .mag from their Magic scripts (build/layout/)
 CORNER ?= tt
 BUILD := build
 VENV := $(BUILD)/venv
@@ -10,7 +11,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches that the sign-off runs call python3: the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff crossings rtl venv clean
+.PHONY: all sim test signoff crossings rtl venv layout clean
 
 all: rtl venv
 
@@ -42,6 +43,12 @@ signoff: rtl venv
 # Each block's shortest bench at the crossings; writes doc/crossings.md.
 crossings: rtl venv
 	$(PYTHON) -m batteryref.crossings
+
+# Drawn blocks: one Magic script a block, from the kit's device generators.
+layout: build/layout/opamp.gds
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # Generated test input: the raw files of tests/cases/held_wave.sp.
 tests/cases/held_wave.raw: tests/cases/held_wave.sp

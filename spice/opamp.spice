@@ -41,9 +41,11 @@ XM2b d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=4 as=4.64 ad=4.64 ps=32
 XM2c d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ - side finger 3 of 4
 XM2d d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ - side finger 4 of 4
 * ---- mirror load: long L for low gds (VA ~45 V) and low mismatch; Vgs ~0.8 V keeps the pair's
-* drains below their gates + |Vt|.
-XM3 d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ diode side
-XM4 n1 d2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ output side, matched to XM3
+* drains below their gates + |Vt|. W=4 a side in two W=2 fingers, interdigitated in the layout.
+XM3a d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode side, finger 1 of 2
+XM3b d2 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode side, finger 2 of 2
+XM4a n1 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output side, finger 1 of 2
+XM4b n1 d2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output side, finger 2 of 2
 * ---- stage 2: NMOS common source, 20 uA, four W=10 L=4 fingers: gm ~290 uS, L=4 for gain
 XM6a oc n1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ finger 1 of 4
 XM6b oc n1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ finger 2 of 4
@@ -89,7 +91,9 @@ XCc out nz sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25 $ 0.3 pF main Miller capac
 XSxn nz p1 ncy vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ carries nz (~0.5 to 0.7 V); its Ron adds to Rx
 XSxp nz p1b ncy vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS half for the fast corner
 XRx ncy ncx vss sky130_fd_pr__res_high_po_0p35 L=6 $ ~7 kOhm: p1 branch zero resistor
-XCcx out ncx sky130_fd_pr__cap_mim_m3_1 W=57 L=57 $ 6.5 pF extra Miller capacitor (p1)
-Cw_out out vss 10f $ estimated wire load
-Cw_tail tail vss 100f $ estimated n-well to substrate capacitance of the pair's own well
+* Four units of 28.42 um (the kit's MIM is 30 um at most) give the model's value of one 57 um plate.
+XCcxa out ncx sky130_fd_pr__cap_mim_m3_1 W=28.42 L=28.42 $ 1.63 pF, unit 1 of 4 of Ccx (6.5 pF, p1)
+XCcxb out ncx sky130_fd_pr__cap_mim_m3_1 W=28.42 L=28.42 $ unit 2 of 4
+XCcxc out ncx sky130_fd_pr__cap_mim_m3_1 W=28.42 L=28.42 $ unit 3 of 4
+XCcxd out ncx sky130_fd_pr__cap_mim_m3_1 W=28.42 L=28.42 $ unit 4 of 4
 .ends opamp

@@ -309,3 +309,45 @@ its held deck with more nodes saved.
   held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
   fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
   their time zero, whichever is later.
+
+## Layout
+Figures come from the drawn op-amp (`make layout`, layout/opamp.tcl) on 2026-12-25: Magic's full
+DRC on build/layout/opamp.mag, `signoff extract signoff/opamp.toml opamp` (LVS and extraction)
+and `signoff run -j 1 signoff/opamp.toml` (KLayout and Magic DRC, LVS, extraction, and the
+opamp_ac bench on the extracted op-amp at tt, slow and fast). Schematic figures are from
+`python3 -m batteryref.sim opamp_ac --corner tt`.
+- opamp: Ccx is one 57 um MIM plate in the schematic, and the kit's generator draws 30 um at most /
+  a limit of the kit's device / four 28.42 um units in the generator's 2 x 2 array, in the
+  schematic too (XCcxa to XCcxd): the model's area and perimeter terms give 6.536 and 6.537 pF at
+  typical, and the units are 0.4 % low and 0.2 % high of the plate at the low and high cap corners.
+- opamp: the interdigitated mirror needs two fingers a side, while the schematic had XM3 and XM4 as
+  one W=4 device each / ABBA has no other way / two W=2 L=8 fingers a side in the schematic too
+  (XM3a/b, XM4a/b); with Cw_out and Cw_tail gone (below), opamp_ac at tt on the schematic moved
+  from a0 109.79 to 110.03 dB, GBW 11.91 to 11.94 MHz, follower error 1.36 to 1.53 mV.
+- opamp: LVS failed with "the schematic holds ideal elements: Cw_out, Cw_tail" / the estimated
+  wire load on out and the estimate of the pair's well capacitance cannot be drawn / both removed
+  from spice/opamp.spice, since the extraction now carries them (out to vss 15.7 fF; tail to vss
+  111 fF, mostly the well, against the 100 fF estimated).
+- opamp: nwell.2a (1.27 um) between the PMOS rows' well and the input pair's well, drawn 1.4 um
+  apart / the kit's pfet paints its own well 0.5 um past the diffusion on the side of its gate
+  contact, so the pair's well reached 50.8 um, not 50.6 / the PMOS well starts at 52.2 um.
+- opamp: met1.2 between the via pads on XSxn's drain and source / at L=0.15 the strips are 0.44 um
+  apart and the pads 0.36 um wide / the two vias are staggered 0.8 um in y.
+- opamp: met1.2 where the mirror's gate bar stopped 0.05 um short of the diode finger's drain strip
+  (the strip sits left of the finger's own gate contact) / the bar starts at the strip.
+- opamp: LU.3, input-pair diffusion more than 15 um from an n-tap, with the tail tap on the pair's
+  left side only / a second tail tap strip on its right side, in two pieces around the inn bar.
+- opamp: LU.2, XSxn about 35 um from the nearest substrate tap / a tap beside it, tied to vss by a
+  metal2 line from the mirror's rail.
+- opamp: capm.11, Cc's plate 1.15 um from out's metal3 line (1.34 um needed) / Cc moved 0.3 um.
+- opamp: met3.6 on lone via2 pads where the inp bars only needed metal2 / the stacks stop at metal2.
+- opamp: `signoff run signoff/opamp.toml` ended in error "no binding row is measured by a bench"
+  with the area row alone / a configuration of kind analog needs a bench-measured binding row /
+  the opamp_ac bench on the extracted op-amp with a row on a0_db (min 92 dB: the p2 loop's
+  feedback of about 1/11.6 must leave DR-5's 70 dB of loop gain): 110.0 / 110.8 / 107.7 dB at tt /
+  slow / fast. GBW with the p2 load fell from 11.9 (schematic) to 11.1 MHz at tt.
+- opamp: the extraction puts 303 fF between out and ncx and 15 fF between out and nz, beside the
+  MIM devices themselves / Magic's sky130 rules take metal4 over metal3 (84 aF/um2) inside the
+  MIM plates too, where capm lies between them at the top plate's potential, so Ccx and Cc are
+  simulated about 4.6 % and 5 % high / not mended (the kit's extraction rules); 318 of the block's
+  852 fF of wiring is this term. cap_array's units will carry the same share.
