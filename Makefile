@@ -3,6 +3,7 @@
 #   make test      the project's tests (Python measurements, the sequencer's logic benches)
 #   make signoff   the sign-off, whole (minutes; CI runs it)
 #   make crossings each block's shortest bench at the crossings of the corners (outside CI)
+#   make layout    the drawn blocks' GDS and .mag from their Magic scripts (build/layout/)
 CORNER ?= tt
 BUILD := build
 VENV := $(BUILD)/venv
