@@ -45,12 +45,15 @@ crossings: rtl venv
 	$(PYTHON) -m batteryref.crossings
 
 # Layouts, one Magic Tcl script a block from the kit's generators; cap_array reads its map from the netlist.
-layout: build/layout/opamp.gds build/layout/sc_switches.gds build/layout/cap_array.gds
+layout: build/layout/opamp.gds build/layout/sc_switches.gds build/layout/cap_array.gds build/layout/sc_amp.gds
 
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 
 build/layout/cap_array.gds: spice/cap_array.spice
+
+# sc_amp places the three leaves as their GDS holds them.
+build/layout/sc_amp.gds: build/layout/opamp.gds build/layout/sc_switches.gds build/layout/cap_array.gds
 
 # Generated test input: the raw files of tests/cases/held_wave.sp.
 tests/cases/held_wave.raw: tests/cases/held_wave.sp

@@ -14,5 +14,4 @@
 Xoa vdd vss vcm x oa_out nb p1 p1b opamp
 Xsw vdd vss x fb pa pb vbe1 vbe2 p1 p1b p1e p1eb p2 p2b sc_switches
 Xca x pa pb vss cap_array
-Cw_fb fb vss 10f $ estimated wire load: fb from the top join to Sfb and SB2
 .ends sc_amp

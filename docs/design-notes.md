@@ -380,3 +380,30 @@ opamp_ac bench on the extracted op-amp at tt, slow and fast). Schematic figures 
   MIM plates too, where capm lies between them at the top plate's potential, so Ccx and Cc are
   simulated about 4.6 % and 5 % high / not mended (the kit's extraction rules); 318 of the block's
   852 fF of wiring is this term. cap_array's units will carry the same share.
+Figures come from the drawn sc_amp (`make layout`, layout/sc_amp.tcl) on 2026-12-25:
+`signoff extract signoff/sc_amp.toml sc_amp` (LVS and extraction) and `signoff run -j 1
+signoff/sc_amp.toml` (KLayout and Magic DRC, LVS, extraction, and the sc_amp_coupling bench on the
+extracted block at tt, slow and fast). Schematic figures are from `signoff sim signoff/sc_amp.toml
+sc_amp_coupling --corner tt --schematic`.
+- sc_amp: LVS failed with "cap_mim_m3_1: 108 in the layout, 4 in the schematic; 132 nets in the
+  layout, 26 in the schematic", every x plate of the array on a net of its own / the leaves were
+  read from build/layout/*.mag, and cap_array.mag, which its script saves after `flatten`, holds
+  no via4 at all (the GDS, written before the flatten, has them); opamp.mag and sc_switches.mag
+  match their schematics / the script reads the three leaves from their GDS with `gds readonly
+  true`, so sc_amp.gds carries them exactly as their own sign-offs judged them. Note that
+  sc_amp.mag names the leaves, so Magic opens it with the flat cap_array.mag and its open x.
+- sc_amp: `gds write` gave "Can't find GDS file build/layout/cap_array.gds for vendor cell
+  cap_array" and a 68-byte GDS / the script had changed into build/layout first, and a read-only
+  cell keeps the relative path it was read from / the GDS is written from the project root, and
+  the script changes folder only to save the .mag by name.
+- sc_amp: met3.6 (Magic, 3 places) and m3.6 (KLayout) at (130, 33.85), where x rises from metal2
+  to metal5 / the metal3 between the via2 and via3 cuts was only their two pads / a 0.6 x 0.6 um
+  metal3 pad there.
+- sc_amp_coupling bench: with oa_out driven together with pb and fb, the coupling came out at
+  -0.01 fF at tt, below Sfb's 1.18 fF alone (-0.33 fF on the schematic) / a driven oa_out moves
+  the op-amp's tail under x's gate, an answer of the op-amp and no capacitance; the extraction
+  holds none between x and oa_out / the bench drives oa_out alone and prints it apart as x_out_ff
+  (-1.35 / -1.12 / -0.24 fF at tt / slow / fast), and the row x_feedback sums plate B's excess and
+  fb: 1.336 / 1.343 / 1.337 fF (max 4 fF). Against the leaves extracted alone, the wiring drawn in
+  sc_amp adds no capacitance from x to pb (55.33 fF in all, most of it the units' own metal4 over
+  metal3) and 0.0003 fF from x to fb, and 3.9 fF from x to vss, mostly the 30 um metal5 drop.
