@@ -99,20 +99,19 @@ dict for {key net} $bottom_net {
 # Reach every x plate
 # Each unit on x takes one via4 at the centre of its top plate, under a metal5 line that runs
 # down its column from the trunk over the top ring. The trunk ends in the x port at the top of
-# the left edge, the edge that abuts sc_switches.
+# the left edge, the edge that abuts sc_switches. The vias are only listed here and are painted
+# after the flatten (below).
 set ring_top [lindex $rows 0]
 set trunk_y [centre_y $ring_top]
 set left_edge [expr {[centre_x [lindex $cols 0]] - $plate_half_x}]
 set last_x 0
+set x_vias {}
 foreach c $cols {
     set lowest ""
     foreach r $rows {
         if {[dict exists $top_net $r,$c] && [dict get $top_net $r,$c] eq "x"} {
             set lowest $r
-            set x [expr {[centre_x $c] + $top_centre_x}]
-            set y [centre_y $r]
-            rect [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-            paint via4
+            lappend x_vias [expr {[centre_x $c] + $top_centre_x}] [centre_y $r]
         }
     }
     if {$lowest eq ""} continue
@@ -181,14 +180,27 @@ set bottom_y [centre_y [lindex $rows end]]
 rect $left_edge [expr {$bottom_y - 0.5}] [expr {$left_edge + 1.0}] [expr {$bottom_y + 0.5}]
 label vss c metal3
 
+# Flatten the array
+cellname rename cap_array cap_array_placed
+flatten cap_array
+load cap_array
+
+# Paint the x vias on the flat array
+# Magic keeps a MIM contact (mimcc) and a via4 on one plane, and a flatten lays the unit's
+# mimcc over any via4 painted above it, which erases the via4 and leaves every x plate open.
+# Painted last, each via4 takes the place of the mimcc under it, so the .mag and the GDS,
+# both written from this one flat cell, hold the same drawing.
+foreach {x y} $x_vias {
+    rect [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    paint via4
+}
+puts "cap_array: [expr {[llength $x_vias] / 2}] x vias"
+
 # Write the layout
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts "cap_array: outline [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
 gds write build/layout/cap_array.gds
-cellname rename cap_array cap_array_placed
-flatten cap_array
-load cap_array
 save build/layout/cap_array.mag
 puts "cap_array: wrote build/layout/cap_array.gds and build/layout/cap_array.mag"
 quit -noprompt

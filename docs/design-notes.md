@@ -323,6 +323,16 @@ Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, 
   within 1 fF: 0.153 / 0.157 / 0.157 fF at tt / slow / fast.
 - The spec check then stopped with "the deck of bench cap_ratio never uses {vdd}" / the array has
   no supply / the row gives that reason.
+- cap_array.mag: Magic's `extract` and `ext2spice` of build/layout/cap_array.mag put each of the
+  106 x plates on a net of its own, while the GDS matched / Magic keeps the MIM contact (mimcc)
+  and via4 on one plane and cannot stack them, so the `flatten` before the save laid each unit's
+  mimcc over the via4 painted above it and erased the via4 / layout/cap_array.tcl flattens the
+  array first, paints the x vias last (each via4 takes the place of the mimcc under it, 16 of a
+  unit's top-plate via3 cuts), and writes the .mag and the GDS from that one flat cell. The .mag
+  now extracts to 96 units from x to pa, 10 from x to pb and 50 dummies on vss, which netgen
+  matches to spice/cap_array.spice, and `signoff run -j 1 signoff/cap_array.toml` still gives
+  862 fF of wiring (55.33 fF from x to pb) and x_pb_excess 0.153 / 0.157 / 0.157 fF at tt /
+  slow / fast. The GDS is now flat, 2.7 MB against 71 kB.
 Figures are from the extracted layout (Magic, capacitance only), from `make layout` and
 `signoff run signoff/sc_switches.toml` on 2026-12-25 at tt, slow and fast, unless named otherwise.
 - sc_switches: the GDS cell came out named build/layout/sc_switches / Magic's `save` with a path
