@@ -4,7 +4,6 @@ drc off
 locking disable
 
 # Read the leaves as their own sign-offs judged them, and write them back unchanged
-# The flattened cap_array.mag lacks the via4 on every x plate, so the GDS is read, not the .mag.
 gds readonly true
 foreach leaf {opamp sc_switches cap_array} {gds read build/layout/$leaf.gds}
 cellname create sc_amp

@@ -400,8 +400,8 @@ sc_amp_coupling --corner tt --schematic`.
   read from build/layout/*.mag, and cap_array.mag, which its script saves after `flatten`, holds
   no via4 at all (the GDS, written before the flatten, has them); opamp.mag and sc_switches.mag
   match their schematics / the script reads the three leaves from their GDS with `gds readonly
-  true`, so sc_amp.gds carries them exactly as their own sign-offs judged them. Note that
-  sc_amp.mag names the leaves, so Magic opens it with the flat cap_array.mag and its open x.
+  true`, so sc_amp.gds carries them exactly as their own sign-offs judged them. The array's
+  script has since been mended (the note on cap_array.mag below), and its .mag now matches.
 - sc_amp: `gds write` gave "Can't find GDS file build/layout/cap_array.gds for vendor cell
   cap_array" and a 68-byte GDS / the script had changed into build/layout first, and a read-only
   cell keeps the relative path it was read from / the GDS is written from the project root, and
