@@ -4,8 +4,11 @@ A switched-capacitor bandgap reference with auto-zero offset cancellation, for t
 wearable biopotential chip: SKY130 (sky130A), 1.8 V supply (1.7 to 1.98 V), -20 to 85 C. It gives
 a held reference near 1.24 V, valid within 40 us of enable, with a `ready` flag from a small
 wake-up sequencer, and powers down between bursts (the 200 kHz clock may keep running).
-Every analog block is hand-written transistor-level SPICE on the kit's devices; nothing is drawn
-yet, so every figure below is from the schematic.
+Every analog block is hand-written transistor-level SPICE on the kit's devices. The
+switched-capacitor amplifier (op-amp, switches and the C1/C2 array, and their wiring as sc_amp) is
+drawn by Magic Tcl scripts from the kit's generators (`make layout`), and each drawn block passes
+its own sign-off (`signoff/<block>.toml`: DRC, LVS, extraction). The whole-circuit benches still
+simulate the schematic, so every figure in the results table is from the schematic.
 
 ```
              en   clk
@@ -35,6 +38,10 @@ yet, so every figure below is from the schematic.
                                  | co-simulated)     |
                                  +-------------------+
 ```
+
+![sc_amp as drawn: the op-amp with Cc and Ccx on the left, the switches in the middle, the C1/C2 array with its dummy ring on the right](docs/sc_amp_layout.png)
+
+sc_amp as drawn (`make layout`, then `$PYTHON_EXE docs/layout_plot.py sc_amp`): 261 x 102 um.
 
 ## Results
 
