@@ -71,7 +71,7 @@ def table(run):
         if spec.get("stretch"):
             status = f"stretch, {'met' if item.get('status') == 'pass' else 'missed'} (gates nothing)"
         if not found.get(name):
-            status = "not built yet (pending)"
+            status = "no value: its bench failed" if item.get("status") == "error" else "not built yet (pending)"
         for corner in CORNERS:
             values = [float(line["value"]) for line in found.get(name, []) if line["where"].startswith(corner)]
             if len(values) > 3:

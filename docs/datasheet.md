@@ -68,22 +68,22 @@ tt). Status is the sign-off's; the run's verdict was SIGNOFF FAIL.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| vref_typical | >= 1.17 and <= 1.25 V | 1.241 | - | - | met |
-| vref | >= 1.15 and <= 1.27 V | 1.241 | 1.242 | 1.232 | met |
-| vref_sigma | <= 0.004 V | 0.003161 (sigma of 30 samples) | - | - | met |
-| offset_shift | <= 1 mV | 0.042 | 0.008 | 0.187 | met |
-| tc | <= 75 ppm/C | 62.39 | 58.34 | 66.92 | met |
-| tc_stretch | <= 40 ppm/C | 62.39 | 58.34 | 66.92 | stretch, missed (gates nothing) |
-| noise | <= 300 uVrms | 227.7 (temp=27)<br>252.8 (temp=85) | - | - | met |
-| noise_stretch | <= 200 uVrms | 227.7 (temp=27)<br>252.8 (temp=85) | - | - | stretch, missed (gates nothing) |
-| wake_settle | <= 40 us | 13.1 | 13.74 | 49.55 | not met (pending) |
-| wake_ready | <= 40 us | 31.7 | 31.7 | 31.7 | met |
-| ready_after_valid | >= 0 us | 18.59 | 17.92 | -158.1 | not met (pending) |
-| idd_active | <= 60 uA | 43.79 | - | - | met |
-| idd_disabled | <= 200 nA | - | - | 74.62 | met |
-| pm_amplify | >= 55 deg | 78.41 | 85 | 73.98 | met |
-| pm_sample | >= 45 deg | 82.35 | 89.35 | 77.14 | met |
-| bias_startup | <= 5 us | 1.338 | 1.301 | 1.431 | met |
+| vref_typical | >= 1.17 and <= 1.25 V | 1.242 | - | - | met |
+| vref | >= 1.15 and <= 1.27 V | 1.242 | 1.242 | 1.238 | met |
+| vref_sigma | <= 0.004 V | 0.003226 (sigma of 30 samples) | - | - | met |
+| offset_shift | <= 1 mV | 0.042 | 0.008 | 0.189 | met |
+| tc | <= 75 ppm/C | 29.42 | 28.83 | 30.45 | met |
+| tc_stretch | <= 40 ppm/C | 29.42 | 28.83 | 30.45 | stretch, missed (gates nothing) |
+| noise | <= 300 uVrms | 226.1 (temp=27)<br>249.5 (temp=85) | - | - | met |
+| noise_stretch | <= 200 uVrms | 226.1 (temp=27)<br>249.5 (temp=85) | - | - | stretch, missed (gates nothing) |
+| wake_settle | <= 40 us | - | - | - | no value: its bench failed |
+| wake_ready | <= 40 us | - | - | - | no value: its bench failed |
+| ready_after_valid | >= 0 us | - | - | - | no value: its bench failed |
+| idd_active | <= 60 uA | 48.65 | - | - | met |
+| idd_disabled | <= 200 nA | - | - | 4.362 | met |
+| pm_amplify | >= 55 deg | 71.16 | 78.68 | 65.46 | met |
+| pm_sample | >= 45 deg | 83.45 | 89.43 | 78.92 | met |
+| bias_startup | <= 5 us | 1.197 | 1.215 | 1.212 | met |
 | model_agreement | <= 2 mV | - | - | - | not built yet (pending) |
 | logic_bench | <= 0 | 0 | - | - | met |
 | logic_reset | <= 0 | 0 | - | - | met |
@@ -92,6 +92,11 @@ tt). Status is the sign-off's; the run's verdict was SIGNOFF FAIL.
 | slack_slow_hold | >= 0 ns | - | - | - | not built yet (pending) |
 | slack_fast_setup | >= 0 ns | - | - | - | not built yet (pending) |
 | slack_fast_hold | >= 0 ns | - | - | - | not built yet (pending) |
+| ready_over_invalid (own) | <= 0 ns | - | - | - | no value: its bench failed |
+| monitor_trip_up (own) | <= 1.7 V | - | 1.65 to 999 (30 runs) | 1.65 to 1.67 (30 runs) | not met (pending) |
+| supply_margin (own) | >= 0 mV | - | - | - | no value: its bench failed |
+| noise_at_ready (own) | <= 700 uVrms | 589.4 (temp=27)<br>659.6 (temp=85) | - | - | met |
+| share_step (own) | <= 0.1 mV | 0.009066 | 0.01005 | 0.01661 | met |
 <!-- end of results -->
 
 ## Curves

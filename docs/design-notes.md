@@ -309,3 +309,24 @@ its held deck with more nodes saved.
   held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
   fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
   their time zero, whichever is later.
+- The whole CI run of that state (clean clone, empty HOME, 8 cores) finished in 81 minutes and
+  failed: the wake command stopped on its clkhalt case at every corner with "time reversal ... in
+  Icarus Shim VPI" near 59 us, where the clock watchdog's reset reaches the sequencer; the supply
+  bench was refused because its row gave no reason for a deck that sets its own supply; and 4 of
+  the 30 mismatch samples of the detector at slow toggled mon_ok twice (below). Read from the raw
+  files of the ten wake cases that did run, the truncation tolerance of 7 had also let ready fall
+  with vdd and en steady (tt cold at 83.6 us, tt ramp100, slow park, step and clkstop); tt cold and
+  clkhalt by hand at 1 show neither (cold: settle 12.1 us, ready 35.7 us, ready high to the end) /
+  not traced; the likeliest cause is that steps long enough at 7 overturn supply_mon's latch, as
+  met before its capture window, and cross the reset's edge in a step that the solver shortens
+  after the co-simulation has passed it to Icarus / not mended yet: the wake deck is to go back to a tolerance of 1, which
+  needs CI time found elsewhere (the wake rows are pending). The supply row now states its reason.
+- In dis_p2 (en falls inside p2) ready is still high 1.29 ns after VREF leaves its band (tt,
+  tolerance 1, `batteryref.wake`'s case by hand; 1.2 to 1.5 ns at the three corners in the CI run)
+  / not traced: the clamp closes about 20 ns after en_sync, so another path moves VREF first,
+  while ready waits for the sequencer's reset / not mended yet: ready is to fall on en itself
+  (pending).
+- Four mismatch samples of the detector at slow (2, 12, 13, 25) toggled mon_ok twice on the 1.60 to
+  1.70 V staircase (scored 999 V); the other 56 of the two corners trip at 1.65 to 1.67 V / not
+  traced; the 40 mV of hysteresis may not cover the comparator's offset and kickback spread at
+  slow / not mended yet (pending).
