@@ -60,6 +60,8 @@ save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 * Truncation tolerance 7, SPICE's own default, which ngspice lowers to 1 when XSPICE parts are in:
 * cold at fast gave ready 35.704 us at 1, 3 and 7, finals 1.23758 / 1.23753 / 1.23724 V, and a
 * settle time one cycle shorter at 3 and 7 than at 1 (12.5 against 7.7 us); 1.8 times faster than 1.
+* At 7 the whole CI run later showed a time reversal in the co-simulation (clkhalt) and ready
+* falling with vdd and en steady (tt cold), neither seen at 1 or 3 by hand: the wake rows are pending.
 set xtrtol=7
 tran 2n $&t_stop 0 40n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
