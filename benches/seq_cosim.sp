@@ -40,7 +40,7 @@ XC9 shr 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC10 shrb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 Xss vdd 0 en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
-+ gear1 gear2 gear3 seq_switch
++ gear1 gear2 gear3 en seq_switch
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * stand-in for the sequencer cells' own current (0.18 uA on); lets vdd_seq fall while the header is off
 Rseq vdd_seq 0 10meg

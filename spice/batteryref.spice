@@ -27,7 +27,7 @@ xsh vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref sample_hol
 xmon vdd vss en_sync coarse_ok oa_out clk p1 p2 pb mon_ok supply_mon
 * Sequencer's power header, its reset, and the buffers and clamps on its outputs.
 xseq vdd vss en_sync mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
-+ gear1 gear2 gear3 seq_switch
++ gear1 gear2 gear3 en seq_switch
 Cw_en_sync en_sync vss 20f $ estimated wire load: en_sync runs to four blocks
 Cw_nb nb vss 20f $ estimated wire load: nb runs to the op-amp and phase generator
 Cw_vbe1 vbe1 vss 10f $ estimated wire load: core to amplifier

@@ -1,7 +1,7 @@
 * seq_switch: the sequencer's power header, its reset, and the clamped buffers of its outputs.
 *
 * Ports: vdd vss en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
-*        gear1 gear2 gear3
+*        gear1 gear2 gear3 en
 *
 * - A long-L PMOS header powers the sequencer's domain vdd_seq only while en_sync is high (DR-9):
 *   W 4 L 1 leaves under 10 mV on vdd_seq at the sequencer's mean current and leaks picoamps off.
@@ -17,7 +17,7 @@
 * Junction areas: as = ad = W*0.29, ps = pd = 2*(W + 0.29).
 
 .subckt seq_switch vdd vss en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
-+ gear1 gear2 gear3
++ gear1 gear2 gear3 en
 
 * ---- header
 XMk1 hdr_g en_sync vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; hdr_g = not en_sync, minimum logic size
@@ -33,11 +33,14 @@ XMr5 rst_n rstn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.48
 XMr6 rst_n rstn_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; drives the two clamps, the bridge and a wire
 Cw_rst_n rst_n vss 10f ; estimated wire load
 
-* ---- ready = seq_ready and rst_n
-XMa1 rdy_b seq_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 parallel PMOS, minimum size
+* ---- ready = seq_ready and rst_n and en
+* en itself takes ready down: the disable reaches VREF through fewer gates than it reaches rst_n.
+XMa1 rdy_b seq_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND3 parallel PMOS, minimum size
 XMa2 rdy_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: holds rdy_b high while rst_n is low
-XMa3 rdy_b seq_ready a3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND2 series NMOS, doubled width
-XMa4 a3a rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low, blocks any path from a dead input
+XMa7 rdy_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; en's pull-up, doubled: ready falls two gates after en
+XMa3 rdy_b seq_ready a3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND3 series NMOS
+XMa4 a3a rst_n a4a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; clamp: off while rst_n is low, blocks any path from a dead input
+XMa8 a4a en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; NAND3 series NMOS at vss
 XMa5 ready rdy_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; driver for the top-level pin and wire
 XMa6 ready rdy_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; driver
 * ---- avg = seq_avg and rst_n

@@ -330,3 +330,10 @@ its held deck with more nodes saved.
   1.70 V staircase (scored 999 V); the other 56 of the two corners trip at 1.65 to 1.67 V / not
   traced; the 40 mV of hysteresis may not cover the comparator's offset and kickback spread at
   slow / not mended yet (pending).
+- Mend of dis_p2 (a branch, not yet in a whole CI run): ready is now seq_ready and rst_n and en
+  (a NAND3 in seq_switch, en's pull-up doubled), so en takes ready down two gates after it falls.
+  dis_p2 at tt, tolerance 1 (hand run of the wake case, 2026-12-25): ready falls at 64.002 us,
+  VREF leaves its band at about 64.02 us as the clamp closes, no instant of ready over an invalid
+  VREF, lead +23.2 us (was -8.8 us, 1.29 ns); plotted over the disable and the whole run. The
+  wake deck at a tolerance of 3 gave tt cold and clkhalt clean (no ready fall, no time reversal;
+  cold settle 7.6 us, ready 35.7 us).
