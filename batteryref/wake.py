@@ -26,7 +26,9 @@ the valid time (negative). A case gets a failing figure when its final VREF is o
 1.27 V or ready is not high at the end; all cases get one if two finals differ by more than 1.2 mV
 (DR-11).
 Prints each case's figures and the worst: settle_us (largest), ready_us (largest), ready_lead_us
-(smallest), ready_invalid_ns (largest).
+(smallest), ready_invalid_ns (largest). park runs below the supply range (1.7 to 1.98 V), where no
+wake time is specified: its settle and ready times are printed but left out of the worst two
+times, and it is judged on its lead, its invalid time and its single rise of ready.
 """
 
 import argparse
@@ -62,10 +64,13 @@ CASES = {
 # The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
 # bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).
 TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
+BELOW_RANGE = {"park"}   # cases whose supply is under 1.7 V: no wake time applies
 WORKERS = 4             # ngspice runs side by side (one thread each); the longest cases start first
 
 
-KNEE_V = 0.9             # handed to wake.sp: below this the ramps rise in 10 us
+KNEE_V = 0.9             # handed to wake.sp: below this the ramps rise in KNEE_RISE
+KNEE_RISE = 10e-6
+RAMP_START = 1e-6        # handed to wake.sp: the ramps leave 0 V here
 AFTER_RAMP = 30e-6       # a ramp case runs at least this long after vdd reaches its level,
 AFTER_ZERO = 75e-6       # and this long after its time zero: ready, the last gear and two held values
 
@@ -77,7 +82,7 @@ def stop_time(name, vdd):
     case = CASES[name]
     if "t_ramp" in case:
         rate = vdd / case["t_ramp"]
-        start = 1e-6 + 10e-6
+        start = RAMP_START + KNEE_RISE
         return max(start + (vdd - KNEE_V) / rate + AFTER_RAMP, start + (zero_level(vdd) - KNEE_V) / rate + AFTER_ZERO)
     return case["t_stop"]
 
@@ -88,7 +93,7 @@ def zero_level(vdd):
 
 
 def simulate(name, folder, header, cells, corner, vdd):
-    params = dict(CASES[name]) | {"t_stop": stop_time(name, vdd), "v_knee": KNEE_V}
+    params = dict(CASES[name]) | {"t_stop": stop_time(name, vdd), "v_knee": KNEE_V, "knee_rise": KNEE_RISE, "ramp_start": RAMP_START}
     if name == "park":
         params["v_base"] = TRIP_UP_V[corner] + 0.010
     extra = "".join(f".param {key}={value:.6g}\n" for key, value in params.items())
@@ -170,9 +175,11 @@ def main(argv=None):
         print(f"final_{name}_v = {case['final']:.6f}")
         print(f"last_{name}_v = {case['last']:.6f}")
     print(f"finals_spread_mv = {spread:.4f}")
-    for figure, key, sense in (("settle_us", "settle", "max"), ("ready_us", "ready", "max"),
-                               ("ready_lead_us", "lead", "min"), ("ready_invalid_ns", "invalid", "max")):
-        name, value = measure.worst({name: case[key] for name, case in found.items()}, sense)
+    timed = [name for name in found if name not in BELOW_RANGE] or list(found)
+    for figure, key, sense, judged in (("settle_us", "settle", "max", timed), ("ready_us", "ready", "max", timed),
+                                       ("ready_lead_us", "lead", "min", list(found)),
+                                       ("ready_invalid_ns", "invalid", "max", list(found))):
+        name, value = measure.worst({name: found[name][key] for name in judged}, sense)
         print(f"{figure} = {value:.6f}")
         print(f"worst case of {figure}: {name}")
     return 0

@@ -1,8 +1,8 @@
 wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake sets the case)
 * The circuit, loads and sequencer co-simulation are those of the held bench. The stimuli take
 * their shape from .params, which batteryref.wake overrides for each case:
-*   t_ramp          vdd ramps at v_base/t_ramp (0: vdd is at v_base from the start); below v_knee,
-*                   where no block can run, it rises in 10 us, to shorten the deck
+*   t_ramp          vdd ramps at v_base/t_ramp from ramp_start (0: vdd is at v_base from the start);
+*                   below v_knee, where no block can run, it rises in knee_rise, to shorten the deck
 *   v_base          the supply's level (default {vdd}); v_after, t_step: it moves to v_after in
 *                   1 us from t_step; ripple: amplitude of a 200 kHz sine on it
 *   t_en            en rises (en is tied high, following vdd, when t_ramp > 0)
@@ -15,15 +15,16 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .include ../spice/batteryref.spice
 .param vdd=1.8
 .param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 t_stop=100u
-.param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9
-.param t_knee={t_ramp > 0 ? 10u : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
+.param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9 knee_rise=10u ramp_start=1u
+.param t_knee={t_ramp > 0 ? knee_rise : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
 * Sparse, not KLU: with KLU the disabled circuit took 46 Newton iterations a time point here (cold at
 * fast: 3 us in 9 minutes), where the held deck, driven by plain sources, does not.
 .option method=gear
 .csparam t_stop={t_stop}
 
-Vbase vbase 0 PWL(0 {v_start} 1u {v_start} {1u + t_knee} {t_ramp > 0 ? v_knee : v_base} {1u + t_knee + t_rest} {v_base}
+Vbase vbase 0 PWL(0 {v_start} {ramp_start} {v_start} {ramp_start + t_knee} {t_ramp > 0 ? v_knee : v_base}
++ {ramp_start + t_knee + t_rest} {v_base}
 + {t_step} {v_base} {t_step + 1u} {v_after})
 Bsup vsup 0 V = v(vbase) + {ripple}*sin(6.283185307e5*time)
 Rsup vsup vdd 0.5
@@ -57,12 +58,10 @@ Rg3 seq_gear3_s seq_gear3 1k
 save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 * Largest step 40 ns: the cold and 1 ms ramp cases at tt gave the same figures at 5 and 20 ns
 * (finals within 3 uV, times within 10 ns); 40 ns was taken for CI time without that comparison.
-* Truncation tolerance 7, SPICE's own default, which ngspice lowers to 1 when XSPICE parts are in:
-* cold at fast gave ready 35.704 us at 1, 3 and 7, finals 1.23758 / 1.23753 / 1.23724 V, and a
-* settle time one cycle shorter at 3 and 7 than at 1 (12.5 against 7.7 us); 1.8 times faster than 1.
-* At 7 the whole CI run later showed a time reversal in the co-simulation (clkhalt) and ready
-* falling with vdd and en steady (tt cold), neither seen at 1 or 3 by hand: the wake rows are pending.
-set xtrtol=7
+* Truncation tolerance 3 (ngspice lowers it to 1 when XSPICE parts are in): at 7 the whole CI run
+* showed a time reversal in the co-simulation (clkhalt) and ready falling with vdd and en steady
+* (tt cold); at 3, tt cold gave the same ready time as at 1 and clkhalt ran clean.
+set xtrtol=3
 tran 2n $&t_stop 0 40n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
 .endc
