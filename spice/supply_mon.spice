@@ -90,26 +90,31 @@ XCdiv vdiv vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: with the tap's 252 k
 XRoa oa_out oaf vss sky130_fd_pr__res_high_po_0p35 l=250 $ 251 kOhm: the divider's Thevenin resistance at its taps
 XCoa oaf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, as on vdiv
 
-* ---- evaluation clock: p2 and not clk, the window between sh's end and p2's end
-* The rise is delayed about 20 ns so that the kickback reaches oa_out after the S/H has opened.
+* ---- evaluation clock: ev = p2 and not clk and not done, from clk's fall to the decision
+* ev rises a few gate delays after clk falls, so the decision falls in the simulator's short steps
+* that follow the clock edge. That is about 1 ns before sh opens, but the kick reaches oa_out only
+* through 251 kOhm, about 0.1 uA. The first decision ends ev at once: a regenerated latch held
+* through the long steps of the rest of the window was overturned by the simulator with no input
+* moving.
 XCi1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
 XCi2 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-XCn1 evb p2 cn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ NAND3 stack at 3x
-XCn2 cn1 clkn cn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ NAND3 stack
-XCn3 cn2 act vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ NAND3 stack
-XCp1 evb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND3 pull-up
-XCp2 evb clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND3 pull-up
-XCp3 evb act vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND3 pull-up
-XDp1 evd evb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 4: slow rise of evd sets the delay with XCdl
-XDn1 evd evb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fast fall: the window ends at once
-XCdl evd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: 20 ns to the next trip at tt
-XDn2 evx evd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
-XDp2 evx evd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
-XDn3 ev evx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives the tail
-XDp3 ev evx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives the tail and the precharge gates
+XCn1 evb p2 cn1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NAND4 stack at 4x
+XCn2 cn1 clkn cn2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NAND4 stack
+XCn3 cn2 act cn3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NAND4 stack
+XCn4 cn3 doneb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NAND4 stack
+XCp1 evb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND4 pull-up
+XCp2 evb clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND4 pull-up
+XCp3 evb act vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND4 pull-up
+XCp4 evb doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND4 pull-up
+XDn1 evx evb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+XDp1 evx evb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+XDn2 evy evx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+XDp2 evy evx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+XDn3 ev evy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives the tail
+XDp3 ev evy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives the tail and the precharge gates
 
 * ---- StrongARM comparator: outn falls when vdiv > oa_out
-XKt tail ev vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak tail (about 2 uA): a decision of about 30 ns, slow enough for the input difference to build and for the simulator to follow
+XKt tail ev vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ strong tail: a decision of a few ns
 XK1 kp vdiv tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ input pair: W*L = 8 um2 for about 2.5 mV sigma of offset
 XK2 kq oaf tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ input pair, matched
 XK3 outn outp kp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ latch NMOS, short for gain
@@ -121,61 +126,45 @@ XK8 outp ev vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=
 XK9 kp ev vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ precharge: no memory of the last decision
 XK10 kq ev vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ precharge
 
-* ---- decision latch: ok set by outn, cleared by outp, held not-ok while act is low
-* outn and outp each drive one equal inverter: a latch on them directly loaded them by its own
-* state, which gave 15 to 30 mV of offset that changed sign with each decision.
-XOn1 setp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal buffer on outn
-XOp1 setp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ equal buffer on outn
-XOn2 clrp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ equal buffer on outp
-XOp2 clrp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ equal buffer on outp
-* The outputs dip together, sometimes the loser first, before the latch regenerates, and the weak
-* tail holds the result only loosely, so the edges at the window's end can flip it. A decision is
-* therefore taken only between about 45 and 70 ns into the window at tt (lateb low, stop low), and only
-* while the other output is back high: set = setp and not clrp, clear = clrp and not setp.
-XOn3 clrq clrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-XOp3 clrq clrp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-XOn4 setq setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
-XOp4 setq setp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
-XFn1 evs ev vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 8: slow fall of evs sets the strobe's delay with XCfl
-XFp1 evs ev vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fast rise: the strobe ends with the window
-XCfl evs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: about 60 ns at tt
-XFn2 evt evs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
-XFp2 evt evs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
-XFn3 lateb evt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
-XFp3 lateb evt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
-XGn1 evg evt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 8: slow fall of evg ends the capture about 40 ns after lateb
-XGp1 evg evt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fast rise: stop clears with the window
-XCgl evg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF: the capture ends before the window does at slow (window 115 ns there)
-XGn2 stop evg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ restoring inverter
-XGp2 stop evg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restoring inverter
-* set = nor4(setq, clrp, lateb, stop), clear = nor4(clrq, setp, lateb, stop)
-XSn1 set setq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XSn2 set clrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XSn3 set lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XSn4 set stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XSp1 s1 setq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS at 2x
-XSp2 s2 clrp s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-XSp3 s3 lateb s2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-XSp4 set stop s3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-XRn1 clear clrq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XRn2 clear setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XRn3 clear lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XRn4 clear stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR4
-XRp1 r1 clrq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS at 2x
-XRp2 r2 setp r1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-XRp3 r3 lateb r2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-XRp4 clear stop r3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR4 series PMOS
-* ok = nor3(clear, okb, actb), okb = nor2(set, ok)
-XLp1 l1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS at 2x
-XLp2 l2 okb l1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
-XLp3 ok actb l2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR3 series PMOS
-XLn1 ok clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clears ok on a not-ok decision
-XLn2 ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR3
-XLn3 ok actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds ok low while act is low
-XLp4 l4 set vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR2 series PMOS at 2x
-XLp5 okb ok l4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR2 series PMOS
-XLn4 okb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sets ok on an ok decision
-XLn5 okb ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR2
+* ---- output buffers, equal on outn and outp
+* Both outputs first fall together by about a PMOS threshold before the latch regenerates. Each
+* buffer therefore switches low, near 0.5 V, so that only the loser's buffer ever fires.
+XOn1 setp outn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ strong NMOS: low switching point
+XOp1 setp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak PMOS: low switching point
+XOn2 clrp outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XOn1
+XOp2 clrp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XOp1
+
+* ---- done: doneb is precharged while clk is high and pulled low by the first decision
+XEp1 doneb clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ precharge
+XEn1 doneb setp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ either decision ends ev
+XEn2 doneb clrp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ either decision ends ev
+
+* ---- decision node dec, written by each decision and held on its own capacitance
+* dec, doneb and okb are dynamic: no loop is there for the simulator to overturn. Each is rewritten
+* every cycle, and leakage of the L 0.5 devices (a few pA) moves them under 1 mV a cycle. A clock
+* stopped for longer is caught by the watchdog, which clears mon_ok on its own.
+XWi1 setq setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+XWi2 setq setp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+XWp dec setq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ sets dec on an ok decision; wide to finish within the decision's pulse
+XWn dec clrp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ clears dec on a not-ok decision
+XWr dec actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds dec low while act is low
+XWC dec vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF: holds dec against leakage and the write devices' overlap kick
+
+* ---- capture: okb takes not dec while p1 is high and holds in p2, ok = nor2(okb, actb)
+* dec moves only in the evaluation window, so ok and the tap change once, at p1's rise, well
+* away from the next decision.
+XPi1 p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
+XPi2 p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum logic
+XTp1 ta dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ clocked inverter, open in p1
+XTp2 okb p1b ta vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ clocked inverter
+XTn2 okb p1 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clocked inverter
+XTn1 tb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clocked inverter
+XTC okb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF: holds okb through p2
+XTr okb act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds okb high while act is low, when p1 may not run
+XLp1 l1 okb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR2 series PMOS at 2x
+XLp2 ok actb l1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR2 series PMOS
+XLn1 ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR2
+XLn2 ok actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds ok low while act is low
 
 * ---- clock watchdog: t1 charges in p1 and t2 in p2; the other phase, or en_sync low, empties each
 XW1c t1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pb-gated, W/L 1/38 of a pb unit: about 50 nA

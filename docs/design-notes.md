@@ -283,6 +283,40 @@ bench (`python -m batteryref.sim detector --corner C`).
   looked at over the whole run): settle 5.9 us, ready 29.6 us, lead +23.7 us, no instant of ready
   over an invalid VREF, 7.6 minutes. No whole CI run of this state finished before this stop.
 
+- On the detector's staircase, 4 of 30 mismatch samples at slow (2, 12, 13, 25) made two edges of
+  mon_ok where one was due, so monitor_trip_up scored 999 V (whole CI run, raw files read back) /
+  in each, the ok/okb latch flipped within one time step of 3.5 to 5 ns, 27 to 40 ns into a
+  window, with set and clear both low and no input moving. Rerun with the latch's nodes saved
+  (sample 2 and 25 at slow, the CI's own decks), the flip came as the delayed strobe's slow ramp
+  crossed its restoring inverter; the next capture window then set the true result, which gave the
+  second edge. The same design also let a regenerated StrongARM flip late in its window (section
+  Crossings). A first mend with a strong tail, strobed near clk's fall, and an SR latch behind it
+  still lost the first decision in the held deck at tt: the regenerated latch, held for 140 ns
+  through 20 ns steps, flipped at 117 ns with no input moving (ready 38.7 us, against 33.7 us) /
+  the decision is taken in a few ns right after clk's fall, where the simulator's steps are
+  short, and nothing bistable holds it. The StrongARM has a strong tail (W 1, L 0.5) and decides
+  about 4 ns after clk falls. The first decision pulls the dynamic node doneb low, which ends ev
+  at once. Each decision writes the dynamic node dec, and okb takes not dec through a clocked
+  inverter while p1 is high and holds it in p2, so ok and the tap change once, at p1's rise. The
+  slow strobe delay and the self-timed capture chain are gone. Detector at slow and at fast, 30
+  samples each (`signoff sim signoff/batteryref.toml detector --corner slow --samples 30 -j 2
+  --out build/so_det_slow`, and fast): every sample makes 2 edges, trip up 1.66 to 1.67 V at slow and
+  1.65 to 1.67 V at fast (worst 1.67 V), trip down 1.61 to 1.62 V at both. Held deck at tt (`python -m
+  batteryref.sim held --corner tt`): vref_v 1.24234 V (was 1.24235 V), ready 33.70 us, idd
+  48.48 uA (was 48.65 uA). Supply bench at slow (`signoff sim signoff/batteryref.toml supply
+  --corner slow`): margin 17.25 mV (was 16.2 mV), mon_ok low from 1.600 V down. Sleep bench at
+  fast (`signoff sim signoff/batteryref.toml sleep --corner fast`): 5.48 nA (was 4.36 nA); the
+  rise is not traced, and the likeliest part is the extra gate load on clkn, which still toggles
+  while the part is disabled.
+- The monitor cost the simulator much less than its window's share of time points suggested.
+  The held deck cut to 20 us at tt, with `rusage all` after the run, took 4095 accepted and 1393
+  rejected time points and 20276 Newton iterations before this change, and 3708, 1214 and 17895
+  after. The same deck with the comparator and its logic removed (ok tied to act) took 3457,
+  1078 and 16557, so the comparator's own share fell from 638 to 251 points and from 3719 to 1338
+  iterations. Most of the points near clk's fall and p2's fall belong to the rest of the circuit.
+  The detector bench at tt went from 9730 accepted, 1359 rejected and 35935 iterations to 8913,
+  755 and 27920.
+
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
 its held deck with more nodes saved.
