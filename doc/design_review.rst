@@ -191,3 +191,52 @@ device runs. Figures are schematic (hand-written SPICE, ngspice 45, kit models),
        measures VREF against supply directly, and the falling trip is held above the supply at
        which VREF is valid
      - supply_margin
+
+Findings of the corner closure's whole runs
+===========================================
+
+These were found by the whole clean-clone CI runs of the corner closure and by the wake runs at the
+three corners that followed (schematic, 2026-12-25; design notes, sections Crossings, Supply monitor
+and Wake cases at the three corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - W1
+     - Wake deck at a truncation tolerance of 7: the co-simulation stops on a time reversal in
+       clkhalt, and ready falls with vdd and en steady (tt cold)
+     - serious
+     - Tolerance 3: every case clean at tt and slow, and at fast but for the step case (W4)
+     - wake bench, every case at every corner
+   * - W2
+     - dis_p2: ready still high 1.29 ns after VREF leaves its band
+     - serious
+     - ready = seq_ready and rst_n and en (NAND3 in seq_switch): lead +23.1 / +22.7 us at fast /
+       slow, no ready over an invalid VREF
+     - own row ready_over_invalid; wake case dis_p2
+   * - W3
+     - Detector at slow: 4 of 30 mismatch samples toggle mon_ok twice
+     - serious
+     - supply_mon decides a few ns after clk falls and holds the result on dynamic nodes, with no
+       bistable latch for the simulator to overturn: 60 of 60 samples make one rise and one fall
+     - own row monitor_trip_up (30 samples at slow and fast)
+   * - W4
+     - Supply step 1.98 to 1.7 V in 1 us at fast: VREF up to 1.33 mV above its final value for
+       about 5 us with ready high
+     - serious
+     - Open (signoff/pending): the amplifier's line error, the averaging hold's pedestal and its
+       slow approach to it, and one sample taken across the step add up; the pedestal is the next
+       attempt
+     - wake case step, every corner
+   * - W5
+     - park at fast: ready 40.7 us after en with the supply 10 mV above the rising trip
+     - minor
+     - None needed: below 1.7 V no wake time is specified; park is judged on its lead, its invalid
+       time and a single rise of ready
+     - wake case park

@@ -371,3 +371,39 @@ its held deck with more nodes saved.
   VREF, lead +23.2 us (was -8.8 us, 1.29 ns); plotted over the disable and the whole run. The
   wake deck at a tolerance of 3 gave tt cold and clkhalt clean (no ready fall, no time reversal;
   cold settle 7.6 us, ready 35.7 us).
+
+## Wake cases at the three corners
+Figures are schematic, from hand runs of 2026-12-25: `python -m batteryref.wake --corner tt --case
+...` (passives nominal, which is the tt corner's own) and `signoff sim signoff/batteryref.toml wake
+--corner fast|slow -j 1 --out build/so_wake_C` (the corner's own passives). Each case was plotted
+over its whole run.
+- The wake deck now runs at a truncation tolerance of 3. At tt all eleven cases ran clean (no
+  time reversal, no fall of ready with vdd and en steady, no instant of ready over an invalid VREF):
+  settle at most 7.8 us, ready at most 35.7 us, lead at least +22.9 us, ramp1000 ready 5.5 us after
+  vdd crosses 1.7 V; these tt runs were made before supply_mon's new decision. At slow, with it,
+  every case met every row: settle at most 12.5 us, ready at most 38.5 us (dis_p1), lead at least
+  +18.2 us, no ready over an invalid VREF.
+- dis_p2 with ready on en: lead +23.1 us at fast, +22.7 us at slow, 0 ns of ready over an invalid
+  VREF at every corner.
+- park at fast raised ready 40.7 us after en (before supply_mon's new decision; 35.7 us with it)
+  / the supply is parked 10 mV above the rising trip, 1.652 to 1.672 V with its ripple, below the
+  supply range, and a decision at a ripple trough reads not-ok, so the sequencer starts a cycle
+  later / none needed: no wake time is specified below 1.7 V, so park's settle and ready times are
+  printed but left out of the worst two times, and park is judged on its lead, its invalid time and
+  its single rise of ready (batteryref.wake).
+- The step case fails at fast (attempt 1, analysis; pending): enabled at 1.98 V, the supply falls
+  to 1.7 V in 1 us from 60.5 us, and VREF then stands up to 1.33 mV above the final value at 1.7 V
+  (band 1.24 mV) for about 5 us with ready high (settle 73.8 us, lead -20.4 us, 4991 ns of ready
+  over an invalid VREF) / a rerun of the case with inner nodes saved, run on to 260 us, splits it
+  in three parts: the amplifier's output late in p2 is 1.23774 V at 1.98 V and 1.23729 V at 1.7 V
+  (the core gives 0.19 mV of it: vbe1 0.16 mV, dVBE 3 uV); the averaging hold settles 0.34 mV
+  (1.98 V) and 0.49 mV (1.7 V) below that output, and 15 us after ready it is still 0.29 mV above
+  its own fixed point; and in the cycle whose p1 to p2 edge falls inside the step, the output late
+  in p2 is 6.8 mV high (the offset stored at about 1.85 V is subtracted at 1.7 V), which the hold
+  takes in at k = 1/16. At sh's fall oa_out carries a 4 mV kick of under 5 ns, which the S/H
+  alone with ideal phases does not see; that kick is the likeliest source of the hold's pedestal
+  / not mended: the next attempts are the hold's pedestal (S1's opening against a driven but not
+  stiff oa_out) and its part that follows the supply.
+- The supply monitor's new decision was checked in the whole circuit at slow and fast: park and
+  step raised ready once, clkhalt cleared ready while the clock stood and raised it again after
+  the restart, and no case showed a second rise of ready.
