@@ -407,3 +407,15 @@ over its whole run.
 - The supply monitor's new decision was checked in the whole circuit at slow and fast: park and
   step raised ready once, clkhalt cleared ready while the clock stood and raised it again after
   the restart, and no case showed a second rise of ready.
+- The averaging hold's pedestal at fast is leakage. In averaging mode, between shares, vref falls at
+  a steady 4 uV/us whether oa_out is at 0.6 V (p1) or at 1.24 V (p2) (wake deck at fast with the
+  S/H's nodes saved, 40 to 60 us, hand run), that is about 13 pA out of the hold node's 3.2 pF;
+  Cs, sampled 0.033 mV below oa_out, moves vref by its share within 5 uV of k = 1/16. At k = 1/16
+  the hold settles where the share puts back what leaked in a cycle, 13 pA x 5 us / Cs (0.2 pF)
+  = 0.3 mV below the sample, which is the 0.34 mV found above. A DC run of each device on vref at
+  ff, 85 C, vref at 1.2377 V (/tmp deck, not kept) gives: the L = 1 clamp 4.8 pA out (2.8 pA at
+  L = 4, 3.2 pA as two L = 1 in series, 1.9 pA at L = 20), each NMOS unit of S2 and S3 1.5 pA out and
+  each on NMOS dummy 3.0 pA out, each lvt PMOS unit 0.8 pA in and each on PMOS dummy 1.6 pA in:
+  10.4 pA out in all at 1.98 V, and 2.2 pA more at 1.7 V, where the PMOS junctions to the n-well
+  on vdd leak less. Not mended yet: the candidates are a longer clamp, fewer or smaller NMOS
+  diffusions on vref, and a larger Cs with Ch in proportion (the pedestal is I T / Cs).
