@@ -413,7 +413,7 @@ over its whole run.
   Cs, sampled 0.033 mV below oa_out, moves vref by its share within 5 uV of k = 1/16. At k = 1/16
   the hold settles where the share puts back what leaked in a cycle, 13 pA x 5 us / Cs (0.2 pF)
   = 0.3 mV below the sample, which is the 0.34 mV found above. A DC run of each device on vref at
-  ff, 85 C, vref at 1.2377 V (/tmp deck, not kept) gives: the L = 1 clamp 4.8 pA out (2.8 pA at
+  ff, 85 C, vref at 1.2377 V (a scratch DC deck, not committed) gives: the L = 1 clamp 4.8 pA out (2.8 pA at
   L = 4, 3.2 pA as two L = 1 in series, 1.9 pA at L = 20), each NMOS unit of S2 and S3 1.5 pA out and
   each on NMOS dummy 3.0 pA out, each lvt PMOS unit 0.8 pA in and each on PMOS dummy 1.6 pA in:
   10.4 pA out in all at 1.98 V, and 2.2 pA more at 1.7 V, where the PMOS junctions to the n-well
