@@ -3,7 +3,7 @@
     python docs/plots.py [build/signoff/batteryref]
 
 Reads the tc bench's logs (VREF at seven temperatures at each corner), the wake bench's raw files
-(cold enable and the 300 us supply ramp at the typical corner, the 1 ms ramp at fast) and the held bench's raw file (typical),
+(cold enable and the 300 us supply ramp at the typical corner, the supply step at fast) and the held bench's raw file (typical),
 and writes docs/vref_vs_temp.png, docs/wake.png and docs/held_cycle.png. Each plot says which run
 made it; all are schematic (no layout is extracted yet).
 """
@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from batteryref import measure, raw  # noqa: E402
+from batteryref import held, measure, raw  # noqa: E402
 
 DOCS = Path(__file__).resolve().parent
 
@@ -56,25 +56,26 @@ def wake_plot(run, label):
         ax.plot(t, vec["v(ready)"], label="ready")
         if case.startswith("ramp"):
             ax.plot(t, vec["v(vdd)"], label="vdd", alpha=0.6)
-            ax.set_xlim(200, t[-1])
         ax.set_ylabel("V")
         ax.set_title(f"Wake, typical: {title}", fontsize=10)
         ax.legend(fontsize=8, loc="lower right")
         ax.grid(alpha=0.3)
-    # The case that misses: fast corner, 1 ms ramp to 1.98 V. VREF against its final held value.
+
+    # Show the supply step at fast: VREF against the final value at 1.7 V, as the wake bench reads it.
     ax = axes[2]
-    vec = raw.vectors(run / "spec/wake/fast/ramp1000/wake.raw")
+    vec = raw.vectors(run / "spec/wake/fast/step/wake.raw")
     t = vec["time"]
-    _, held = measure.held_values(t, vec["v(vref)"], vec["v(xdut.sh)"], 0.99)
-    keep = t > 700e-6
-    ax.plot(t[keep] * 1e6, (vec["v(vref)"][keep] - held[-1]) * 1e3, label="vref - final (mV)")
-    band = held[-1] * 1e-3 * 1e3
-    ax.axhline(band, color="k", lw=0.8, ls="--")
-    ax.axhline(-band, color="k", lw=0.8, ls="--", label="0.1 % band")
+    _, held_values = measure.held_values(t, vec["v(vref)"], vec["v(xdut.sh)"], 0.99)
+    final = measure.fixed_point(held_values[-1], held_values[-2], held.K_HOLD)
+    keep = t > 40e-6
+    ax.plot(t[keep] * 1e6, (vec["v(vref)"][keep] - final) * 1e3, label="vref - final (mV)")
+    ax.axhline(final, color="k", lw=0.8, ls="--")
+    ax.axhline(-final, color="k", lw=0.8, ls="--", label="0.1 % band")
     ax.plot(t[keep] * 1e6, vec["v(ready)"][keep], label="ready (V)")
-    ax.set_ylim(-4, 2.5)
-    ax.set_title("Wake, fast: vdd ramp 0 to 1.98 V in 1 ms (not met: ready before valid)", fontsize=10)
-    ax.legend(fontsize=8, loc="lower right")
+    ax.plot(t[keep] * 1e6, vec["v(vdd)"][keep], label="vdd (V)", alpha=0.6)
+    ax.set_ylim(-2, 2.5)
+    ax.set_title("Wake, fast: supply step 1.98 to 1.7 V in 1 us at 60.5 us", fontsize=10)
+    ax.legend(fontsize=7, loc="lower right", ncol=2)
     ax.grid(alpha=0.3)
     ax.set_xlabel("time (us)")
     fig.text(0.01, 0.01, label, fontsize=7)
