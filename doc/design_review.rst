@@ -230,9 +230,8 @@ and Wake cases at the three corners).
      - Supply step 1.98 to 1.7 V in 1 us at fast: VREF up to 1.33 mV above its final value for
        about 5 us with ready high
      - serious
-     - Open (signoff/pending): the amplifier's line error, the averaging hold's pedestal and its
-       slow approach to it, and one sample taken across the step add up; the pedestal is the next
-       attempt
+     - The averaging hold's pedestal was leakage off vref (about 10 pA at ff 85 C, times 16 by the
+       averaging); S2 and S3 are PMOS only: peak 1.09 mV against the band's 1.24 mV, lead +28.1 us
      - wake case step, every corner
    * - W5
      - park at fast: ready 40.7 us after en with the supply 10 mV above the rising trip

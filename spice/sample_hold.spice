@@ -79,13 +79,16 @@ Xig2_p gear2b gear2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 
 Xig3_n gear3b gear3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
 Xig3_p gear3b gear3 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
 
-* ---- switches: transmission gates with half-size dummies (DR-17)
+* ---- switches with half-size dummies (DR-17); S2 and S3, on vref, are PMOS only
 * Each floating side of a switch carries a dummy of half its size, gated in antiphase, with its
 * source and drain on that side: the dummy gives back the channel and overlap charge that the
 * switch takes from that side, at turn-on and at turn-off. Every half of a switch is two unit
 * devices in parallel and every dummy one such unit, so that the dummy is exactly half of it (a
 * narrower device would have another threshold). The lvt PMOS halves carry 1.2 V at the slow
-* corner (Vsg 1.2 to 1.25 V); the NMOS halves help at the fast corner.
+* corner (Vsg 1.2 to 1.25 V). S2 and S3 have no NMOS half: at ff 85 C each NMOS diffusion on vref
+* leaked 1.5 to 3 pA to the substrate, about 10 pA in all, and at k = 1/16 the hold settles
+* I T / Cs (0.3 mV) below its sample, more at low supply. The lvt PMOS units leak into vref
+* instead and about balance the clamp.
 
 * S1: Cs samples oa_out during sh (both modes). Ron ~5 kOhm: 3 pF (15 units) settle in ~15 ns
 Xs1na oa_out s1 cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
@@ -96,21 +99,14 @@ Xd1n cs s1b cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=
 Xd1p cs s1 cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S1's PMOS
 
 * S2: track switch, vref on oa_out while sh & !avg; oa_out is driven, so only vref has dummies
-Xs2na oa_out trk vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-Xs2nb oa_out trk vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 Xs2pa oa_out trkb vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 Xs2pb oa_out trkb vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-Xd2n vref trkb vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S2's NMOS
 Xd2p vref trk vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, half of S2's PMOS
 
 * S3: share switch, Cs onto the hold node during shr & avg; both sides float, both get dummies
-Xs3na cs sha vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-Xs3nb cs sha vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 Xs3pa cs shab vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 Xs3pb cs shab vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-Xd3nc cs shab cs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on cs, half of S3's NMOS
 Xd3pc cs sha cs vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on cs, half of S3's PMOS
-Xd3nv vref shab vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on vref, half of S3's NMOS
 Xd3pv vref sha vref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy on vref, half of S3's PMOS
 
 * ---- gear selects: group cs_gN is on cs while gearN is low

@@ -419,3 +419,15 @@ over its whole run.
   10.4 pA out in all at 1.98 V, and 2.2 pA more at 1.7 V, where the PMOS junctions to the n-well
   on vdd leak less. Not mended yet: the candidates are a longer clamp, fewer or smaller NMOS
   diffusions on vref, and a larger Cs with Ch in proportion (the pedestal is I T / Cs).
+- Attempt 2 at the step case: S2 and S3, the two switches on vref, lose their NMOS halves and NMOS
+  dummies, so that no NMOS diffusion sits on the hold node; the lvt PMOS units and their dummies
+  leak into vref about as much as the clamp leaks out (DC, ff 85 C: 1.5 pA in at 1.98 V, 0.7 pA out
+  at 1.7 V, against 10.4 and 12.6 pA out before). The step case at fast (the sign-off's deck of
+  the case with the new sample_hold, hand run): settle 7.6 us, ready 35.7 us, lead +28.1 us, no
+  instant of ready over an invalid VREF; the hold peaks 1.09 mV above the final value at 1.7 V
+  (1.33 mV before), so the margin to the band is 0.15 mV. Held deck, sign-off header (`signoff sim
+  signoff/batteryref.toml held --corner fast|slow --samples 0`): fast VREF 1.23777 V (1.23763 V
+  before), share step 0.0061 mV (0.018 before), ready 33.7 us; slow VREF 1.2423 V, share step
+  0.0026 mV, ready 38.7 us (as before). The share step at slow is now some 40 times under its
+  limit, which the sign-off reads as a missing unit prefix: the held bench lists step_avg_mv as
+  printed in mV.
