@@ -431,3 +431,8 @@ over its whole run.
   0.0026 mV, ready 38.7 us (as before). The share step at slow is now some 40 times under its
   limit, which the sign-off reads as a missing unit prefix: the held bench lists step_avg_mv as
   printed in mV.
+- Whole clean-clone `.ci/run` of 0bc48a4 (2026-12-25, 8 cores, 62 minutes, SIGNOFF OPEN, only
+  rows not built yet open): every wake row met at every corner, the step case at fast settle
+  7.6 us, lead +28.1 us, no ready over an invalid VREF; worst at fast settle 17.2 us and lead
+  +12.4 us (ramp100); share step 0.0043 / 0.0026 / 0.0061 mV; supply margin 60.0 / 15.3 / 42.1 mV;
+  held VREF 1.24244 / 1.2423 / 1.23777 V. Each fast wake case was plotted over its whole run.
