@@ -436,3 +436,11 @@ over its whole run.
   7.6 us, lead +28.1 us, no ready over an invalid VREF; worst at fast settle 17.2 us and lead
   +12.4 us (ramp100); share step 0.0043 / 0.0026 / 0.0061 mV; supply margin 60.0 / 15.3 / 42.1 mV;
   held VREF 1.24244 / 1.2423 / 1.23777 V. Each fast wake case was plotted over its whole run.
+- The crossings of the three blocks changed since doc/crossings.md was written (supply_mon's
+  decision, seq_switch's ready on en, the PMOS-only hold switches) were rerun on 0bc48a4's design
+  (`python -m batteryref.crossings --bench held|detector|seq_cosim --no-doc`, 2026-12-25, schematic,
+  passives as each crossing names; doc/crossings.md itself was not regenerated, so its other
+  benches keep their earlier runs): no miss and no failed run. Held: VREF 1.23747 to 1.24345 V, ready
+  28.7 to 38.7 us after en (38.7 us at ss 85 C 1.7 V, as before), share step 0.0025 to 0.0176 mV.
+  Detector: trip up 1.660 V and down 1.620 V at all seven crossings, two edges each. seq_cosim: 28
+  figures at each crossing, none judged a miss.
