@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from batteryref import held, measure, raw  # noqa: E402
+from batteryref import measure, raw, wake  # noqa: E402
 
 DOCS = Path(__file__).resolve().parent
 
@@ -65,12 +65,12 @@ def wake_plot(run, label):
     ax = axes[2]
     vec = raw.vectors(run / "spec/wake/fast/step/wake.raw")
     t = vec["time"]
-    _, held_values = measure.held_values(t, vec["v(vref)"], vec["v(xdut.sh)"], 0.99)
-    final = measure.fixed_point(held_values[-1], held_values[-2], held.K_HOLD)
+    final = wake.figures(vec, 1.98, ramp=False)["final"]
     keep = t > 40e-6
     ax.plot(t[keep] * 1e6, (vec["v(vref)"][keep] - final) * 1e3, label="vref - final (mV)")
-    ax.axhline(final, color="k", lw=0.8, ls="--")
-    ax.axhline(-final, color="k", lw=0.8, ls="--", label="0.1 % band")
+    band = final * wake.TOLERANCE * 1e3
+    ax.axhline(band, color="k", lw=0.8, ls="--")
+    ax.axhline(-band, color="k", lw=0.8, ls="--", label="0.1 % band")
     ax.plot(t[keep] * 1e6, vec["v(ready)"][keep], label="ready (V)")
     ax.plot(t[keep] * 1e6, vec["v(vdd)"][keep], label="vdd (V)", alpha=0.6)
     ax.set_ylim(-2, 2.5)
