@@ -444,3 +444,38 @@ over its whole run.
   28.7 to 38.7 us after en (38.7 us at ss 85 C 1.7 V, as before), share step 0.0025 to 0.0176 mV.
   Detector: trip up 1.660 V and down 1.620 V at all seven crossings, two edges each. seq_cosim: 28
   figures at each crossing, none judged a miss.
+
+## CI time
+Figures from hand runs of 2026-12-26 on this 8-core machine (schematic, ngspice 45): the sign-off's
+own decks from the clean-clone CI run of 0bc48a4 (tt, slow, fast; corner passives), rerun alone or
+with options changed, and the timestamps of that CI run's folders.
+- The whole CI takes 62 minutes, not the 30 it aims at / the work is whole-circuit transient time,
+  and the machine runs it at about 4.8 single-run equivalents: a held deck takes 2.1 minutes alone
+  (tt, 68 us, 13,220 time points) and 3.4 to 3.8 minutes in the CI's first wave of eight. Whole-
+  circuit decks cost about 1.86 s per simulated us (held 68 us in 126 s; wake cold 85 us in 158 s).
+  Counted alone: wake 33 cases, 1,995 us a corner, about 186 run-minutes (59 % of the CI run's
+  process time); tc 15 held decks, about 33; held 33 decks (3 corners and 30 samples), about 69;
+  detector 60 samples, about 14; supply 3 staircases, about 12; offset, sleep, startup, stability,
+  noise together under 10. About 320 run-minutes in all: 67 minutes at 4.8, and the benches other
+  than wake alone need about 28 / none: each wake case is a row's condition at every corner and
+  the 30 samples are locked, so no case, corner or sample was dropped. What was tried follows.
+- Where the time goes (held deck at tt to 30 us, `rusage all`): 5,753 accepted and 1,900 rejected
+  time points, 27,924 Newton iterations; device load 24.4 s, LU factor 7.8 s, solve 2.2 s of a 39.3 s
+  transient, plus 9.5 s of set-up (6.9 s of it subcircuit and parameter expansion). In five
+  averaging cycles 3,300 of the 5,000 time points take steps under 1 ns: the logic's edges after
+  each clock edge (phase_gen, the switch drivers), not the quiet hold.
+- Attempt 1, the held deck at truncation tolerance 3 and a 40 ns largest step (the wake deck's
+  settings): the 30 us profile ran 15 % faster, but whole held decks moved VREF by -0.21 mV (slow)
+  and +0.17 mV (fast) and raised ready one clock cycle earlier at fast (28.7 against 33.7 us); with
+  device bypass as well (`.option bypass=1`), 33 % faster, ready came 10 us earlier at slow / not
+  taken: a figure that moves with the step control is not the circuit's.
+- Attempt 2, device bypass alone: device load 40 % shorter, the 30 us profile 21 % faster, but the
+  held VREF at fast moved by +1.5 mV and its share step from 0.006 to 0.028 mV / not taken.
+- Attempt 3, KLU in the wake deck (today's circuit): cold at tt in 137 s against 158 s, the same
+  ready time, the last held value 0.16 mV lower; cold at slow and fast (nominal passives) ran in 145
+  and 152 s, without the 46 iterations a point met before / not taken: that stall is not explained,
+  and in CI a stall is a time-out of the whole wake bench, against about 5 minutes gained.
+- Trapezoidal integration ran the 30 us profile 11 % faster; it was not run to the end of the deck
+  and is not taken. Not tried: running the disturbance cases (re-enable, the two short disables,
+  the clock stops) one after another in one run, which would save their repeated cold wakes, about
+  16 % of the wake's simulated time, at the cost of cases that depend on each other.
