@@ -283,6 +283,40 @@ bench (`python -m batteryref.sim detector --corner C`).
   looked at over the whole run): settle 5.9 us, ready 29.6 us, lead +23.7 us, no instant of ready
   over an invalid VREF, 7.6 minutes. No whole CI run of this state finished before this stop.
 
+- On the detector's staircase, 4 of 30 mismatch samples at slow (2, 12, 13, 25) made two edges of
+  mon_ok where one was due, so monitor_trip_up scored 999 V (whole CI run, raw files read back) /
+  in each, the ok/okb latch flipped within one time step of 3.5 to 5 ns, 27 to 40 ns into a
+  window, with set and clear both low and no input moving. Rerun with the latch's nodes saved
+  (sample 2 and 25 at slow, the CI's own decks), the flip came as the delayed strobe's slow ramp
+  crossed its restoring inverter; the next capture window then set the true result, which gave the
+  second edge. The same design also let a regenerated StrongARM flip late in its window (section
+  Crossings). A first mend with a strong tail, strobed near clk's fall, and an SR latch behind it
+  still lost the first decision in the held deck at tt: the regenerated latch, held for 140 ns
+  through 20 ns steps, flipped at 117 ns with no input moving (ready 38.7 us, against 33.7 us) /
+  the decision is taken in a few ns right after clk's fall, where the simulator's steps are
+  short, and nothing bistable holds it. The StrongARM has a strong tail (W 1, L 0.5) and decides
+  about 4 ns after clk falls. The first decision pulls the dynamic node doneb low, which ends ev
+  at once. Each decision writes the dynamic node dec, and okb takes not dec through a clocked
+  inverter while p1 is high and holds it in p2, so ok and the tap change once, at p1's rise. The
+  slow strobe delay and the self-timed capture chain are gone. Detector at slow and at fast, 30
+  samples each (`signoff sim signoff/batteryref.toml detector --corner slow --samples 30 -j 2
+  --out build/so_det_slow`, and fast): every sample makes 2 edges, trip up 1.66 to 1.67 V at slow and
+  1.65 to 1.67 V at fast (worst 1.67 V), trip down 1.61 to 1.62 V at both. Held deck at tt (`python -m
+  batteryref.sim held --corner tt`): vref_v 1.24234 V (was 1.24235 V), ready 33.70 us, idd
+  48.48 uA (was 48.65 uA). Supply bench at slow (`signoff sim signoff/batteryref.toml supply
+  --corner slow`): margin 17.25 mV (was 16.2 mV), mon_ok low from 1.600 V down. Sleep bench at
+  fast (`signoff sim signoff/batteryref.toml sleep --corner fast`): 5.48 nA (was 4.36 nA); the
+  rise is not traced, and the likeliest part is the extra gate load on clkn, which still toggles
+  while the part is disabled.
+- The monitor cost the simulator much less than its window's share of time points suggested.
+  The held deck cut to 20 us at tt, with `rusage all` after the run, took 4095 accepted and 1393
+  rejected time points and 20276 Newton iterations before this change, and 3708, 1214 and 17895
+  after. The same deck with the comparator and its logic removed (ok tied to act) took 3457,
+  1078 and 16557, so the comparator's own share fell from 638 to 251 points and from 3719 to 1338
+  iterations. Most of the points near clk's fall and p2's fall belong to the rest of the circuit.
+  The detector bench at tt went from 9730 accepted, 1359 rejected and 35935 iterations to 8913,
+  755 and 27920.
+
 ## Crossings (make crossings)
 Figures are schematic, from `make crossings` on 2026-12-25 (doc/crossings.md) and hand reruns of
 its held deck with more nodes saved.
@@ -309,6 +343,142 @@ its held deck with more nodes saved.
   held, tc and supply decks stay at 1, where the held VREF moved by 0.13 mV at tt and 0.33 mV at
   fast at 7 (3: within 0.02 mV of 1 at tt). Ramp cases end 30 us after vdd arrives or 75 us after
   their time zero, whichever is later.
+- The whole CI run of that state (clean clone, empty HOME, 8 cores) finished in 81 minutes and
+  failed: the wake command stopped on its clkhalt case at every corner with "time reversal ... in
+  Icarus Shim VPI" near 59 us, where the clock watchdog's reset reaches the sequencer; the supply
+  bench was refused because its row gave no reason for a deck that sets its own supply; and 4 of
+  the 30 mismatch samples of the detector at slow toggled mon_ok twice (below). Read from the raw
+  files of the ten wake cases that did run, the truncation tolerance of 7 had also let ready fall
+  with vdd and en steady (tt cold at 83.6 us, tt ramp100, slow park, step and clkstop); tt cold and
+  clkhalt by hand at 1 show neither (cold: settle 12.1 us, ready 35.7 us, ready high to the end) /
+  not traced; the likeliest cause is that steps long enough at 7 overturn supply_mon's latch, as
+  met before its capture window, and cross the reset's edge in a step that the solver shortens
+  after the co-simulation has passed it to Icarus / not mended yet: the wake deck is to go back to a tolerance of 1, which
+  needs CI time found elsewhere (the wake rows are pending). The supply row now states its reason.
+- In dis_p2 (en falls inside p2) ready is still high 1.29 ns after VREF leaves its band (tt,
+  tolerance 1, `batteryref.wake`'s case by hand; 1.2 to 1.5 ns at the three corners in the CI run)
+  / not traced: the clamp closes about 20 ns after en_sync, so another path moves VREF first,
+  while ready waits for the sequencer's reset / not mended yet: ready is to fall on en itself
+  (pending).
+- Four mismatch samples of the detector at slow (2, 12, 13, 25) toggled mon_ok twice on the 1.60 to
+  1.70 V staircase (scored 999 V); the other 56 of the two corners trip at 1.65 to 1.67 V / not
+  traced; the 40 mV of hysteresis may not cover the comparator's offset and kickback spread at
+  slow / not mended yet (pending).
+- Mend of dis_p2 (a branch, not yet in a whole CI run): ready is now seq_ready and rst_n and en
+  (a NAND3 in seq_switch, en's pull-up doubled), so en takes ready down two gates after it falls.
+  dis_p2 at tt, tolerance 1 (hand run of the wake case, 2026-12-25): ready falls at 64.002 us,
+  VREF leaves its band at about 64.02 us as the clamp closes, no instant of ready over an invalid
+  VREF, lead +23.2 us (was -8.8 us, 1.29 ns); plotted over the disable and the whole run. The
+  wake deck at a tolerance of 3 gave tt cold and clkhalt clean (no ready fall, no time reversal;
+  cold settle 7.6 us, ready 35.7 us).
+
+## Wake cases at the three corners
+Figures are schematic, from hand runs of 2026-12-25: `python -m batteryref.wake --corner tt --case
+...` (passives nominal, which is the tt corner's own) and `signoff sim signoff/batteryref.toml wake
+--corner fast|slow -j 1 --out build/so_wake_C` (the corner's own passives). Each case was plotted
+over its whole run.
+- The wake deck now runs at a truncation tolerance of 3. At tt all eleven cases ran clean (no
+  time reversal, no fall of ready with vdd and en steady, no instant of ready over an invalid VREF):
+  settle at most 7.8 us, ready at most 35.7 us, lead at least +22.9 us, ramp1000 ready 5.5 us after
+  vdd crosses 1.7 V; these tt runs were made before supply_mon's new decision. At slow, with it,
+  every case met every row: settle at most 12.5 us, ready at most 38.5 us (dis_p1), lead at least
+  +18.2 us, no ready over an invalid VREF.
+- dis_p2 with ready on en: lead +23.1 us at fast, +22.7 us at slow, 0 ns of ready over an invalid
+  VREF at every corner.
+- park at fast raised ready 40.7 us after en (before supply_mon's new decision; 35.7 us with it)
+  / the supply is parked 10 mV above the rising trip, 1.652 to 1.672 V with its ripple, below the
+  supply range, and a decision at a ripple trough reads not-ok, so the sequencer starts a cycle
+  later / none needed: no wake time is specified below 1.7 V, so park's settle and ready times are
+  printed but left out of the worst two times, and park is judged on its lead, its invalid time and
+  its single rise of ready (batteryref.wake).
+- The step case fails at fast (attempt 1, analysis; pending): enabled at 1.98 V, the supply falls
+  to 1.7 V in 1 us from 60.5 us, and VREF then stands up to 1.33 mV above the final value at 1.7 V
+  (band 1.24 mV) for about 5 us with ready high (settle 73.8 us, lead -20.4 us, 4991 ns of ready
+  over an invalid VREF) / a rerun of the case with inner nodes saved, run on to 260 us, splits it
+  in three parts: the amplifier's output late in p2 is 1.23774 V at 1.98 V and 1.23729 V at 1.7 V
+  (the core gives 0.19 mV of it: vbe1 0.16 mV, dVBE 3 uV); the averaging hold settles 0.34 mV
+  (1.98 V) and 0.49 mV (1.7 V) below that output, and 15 us after ready it is still 0.29 mV above
+  its own fixed point; and in the cycle whose p1 to p2 edge falls inside the step, the output late
+  in p2 is 6.8 mV high (the offset stored at about 1.85 V is subtracted at 1.7 V), which the hold
+  takes in at k = 1/16. At sh's fall oa_out carries a 4 mV kick of under 5 ns, which the S/H
+  alone with ideal phases does not see; that kick is the likeliest source of the hold's pedestal
+  / not mended: the next attempts are the hold's pedestal (S1's opening against a driven but not
+  stiff oa_out) and its part that follows the supply.
+- The supply monitor's new decision was checked in the whole circuit at slow and fast: park and
+  step raised ready once, clkhalt cleared ready while the clock stood and raised it again after
+  the restart, and no case showed a second rise of ready.
+- The averaging hold's pedestal at fast is leakage. In averaging mode, between shares, vref falls at
+  a steady 4 uV/us whether oa_out is at 0.6 V (p1) or at 1.24 V (p2) (wake deck at fast with the
+  S/H's nodes saved, 40 to 60 us, hand run), that is about 13 pA out of the hold node's 3.2 pF;
+  Cs, sampled 0.033 mV below oa_out, moves vref by its share within 5 uV of k = 1/16. At k = 1/16
+  the hold settles where the share puts back what leaked in a cycle, 13 pA x 5 us / Cs (0.2 pF)
+  = 0.3 mV below the sample, which is the 0.34 mV found above. A DC run of each device on vref at
+  ff, 85 C, vref at 1.2377 V (a scratch DC deck, not committed) gives: the L = 1 clamp 4.8 pA out (2.8 pA at
+  L = 4, 3.2 pA as two L = 1 in series, 1.9 pA at L = 20), each NMOS unit of S2 and S3 1.5 pA out and
+  each on NMOS dummy 3.0 pA out, each lvt PMOS unit 0.8 pA in and each on PMOS dummy 1.6 pA in:
+  10.4 pA out in all at 1.98 V, and 2.2 pA more at 1.7 V, where the PMOS junctions to the n-well
+  on vdd leak less. Not mended yet: the candidates are a longer clamp, fewer or smaller NMOS
+  diffusions on vref, and a larger Cs with Ch in proportion (the pedestal is I T / Cs).
+- Attempt 2 at the step case: S2 and S3, the two switches on vref, lose their NMOS halves and NMOS
+  dummies, so that no NMOS diffusion sits on the hold node; the lvt PMOS units and their dummies
+  leak into vref about as much as the clamp leaks out (DC, ff 85 C: 1.5 pA in at 1.98 V, 0.7 pA out
+  at 1.7 V, against 10.4 and 12.6 pA out before). The step case at fast (the sign-off's deck of
+  the case with the new sample_hold, hand run): settle 7.6 us, ready 35.7 us, lead +28.1 us, no
+  instant of ready over an invalid VREF; the hold peaks 1.09 mV above the final value at 1.7 V
+  (1.33 mV before), so the margin to the band is 0.15 mV. Held deck, sign-off header (`signoff sim
+  signoff/batteryref.toml held --corner fast|slow --samples 0`): fast VREF 1.23777 V (1.23763 V
+  before), share step 0.0061 mV (0.018 before), ready 33.7 us; slow VREF 1.2423 V, share step
+  0.0026 mV, ready 38.7 us (as before). The share step at slow is now some 40 times under its
+  limit, which the sign-off reads as a missing unit prefix: the held bench lists step_avg_mv as
+  printed in mV.
+- Whole clean-clone `.ci/run` of 0bc48a4 (2026-12-25, 8 cores, 62 minutes, SIGNOFF OPEN, only
+  rows not built yet open): every wake row met at every corner, the step case at fast settle
+  7.6 us, lead +28.1 us, no ready over an invalid VREF; worst at fast settle 17.2 us and lead
+  +12.4 us (ramp100); share step 0.0043 / 0.0026 / 0.0061 mV; supply margin 60.0 / 15.3 / 42.1 mV;
+  held VREF 1.24244 / 1.2423 / 1.23777 V. Each fast wake case was plotted over its whole run.
+- The crossings of the three blocks changed since doc/crossings.md was written (supply_mon's
+  decision, seq_switch's ready on en, the PMOS-only hold switches) were rerun on 0bc48a4's design
+  (`python -m batteryref.crossings --bench held|detector|seq_cosim --no-doc`, 2026-12-25, schematic,
+  passives as each crossing names; doc/crossings.md itself was not regenerated, so its other
+  benches keep their earlier runs): no miss and no failed run. Held: VREF 1.23747 to 1.24345 V, ready
+  28.7 to 38.7 us after en (38.7 us at ss 85 C 1.7 V, as before), share step 0.0025 to 0.0176 mV.
+  Detector: trip up 1.660 V and down 1.620 V at all seven crossings, two edges each. seq_cosim: 28
+  figures at each crossing, none judged a miss.
+
+## CI time
+Figures from hand runs of 2026-12-26 on this 8-core machine (schematic, ngspice 45): the sign-off's
+own decks from the clean-clone CI run of 0bc48a4 (tt, slow, fast; corner passives), rerun alone or
+with options changed, and the timestamps of that CI run's folders.
+- The whole CI takes 62 minutes, not the 30 it aims at / the work is whole-circuit transient time,
+  and the machine runs it at about 4.8 single-run equivalents: a held deck takes 2.1 minutes alone
+  (tt, 68 us, 13,220 time points) and 3.4 to 3.8 minutes in the CI's first wave of eight. Whole-
+  circuit decks cost about 1.86 s per simulated us (held 68 us in 126 s; wake cold 85 us in 158 s).
+  Counted alone: wake 33 cases, 1,995 us a corner, about 186 run-minutes (59 % of the CI run's
+  process time); tc 15 held decks, about 33; held 33 decks (3 corners and 30 samples), about 69;
+  detector 60 samples, about 14; supply 3 staircases, about 12; offset, sleep, startup, stability,
+  noise together under 10. About 320 run-minutes in all: 67 minutes at 4.8, and the benches other
+  than wake alone need about 28 / none: each wake case is a row's condition at every corner and
+  the 30 samples are locked, so no case, corner or sample was dropped. What was tried follows.
+- Where the time goes (held deck at tt to 30 us, `rusage all`): 5,753 accepted and 1,900 rejected
+  time points, 27,924 Newton iterations; device load 24.4 s, LU factor 7.8 s, solve 2.2 s of a 39.3 s
+  transient, plus 9.5 s of set-up (6.9 s of it subcircuit and parameter expansion). In five
+  averaging cycles 3,300 of the 5,000 time points take steps under 1 ns: the logic's edges after
+  each clock edge (phase_gen, the switch drivers), not the quiet hold.
+- Attempt 1, the held deck at truncation tolerance 3 and a 40 ns largest step (the wake deck's
+  settings): the 30 us profile ran 15 % faster, but whole held decks moved VREF by -0.21 mV (slow)
+  and +0.17 mV (fast) and raised ready one clock cycle earlier at fast (28.7 against 33.7 us); with
+  device bypass as well (`.option bypass=1`), 33 % faster, ready came 10 us earlier at slow / not
+  taken: a figure that moves with the step control is not the circuit's.
+- Attempt 2, device bypass alone: device load 40 % shorter, the 30 us profile 21 % faster, but the
+  held VREF at fast moved by +1.5 mV and its share step from 0.006 to 0.028 mV / not taken.
+- Attempt 3, KLU in the wake deck (today's circuit): cold at tt in 137 s against 158 s, the same
+  ready time, the last held value 0.16 mV lower; cold at slow and fast (nominal passives) ran in 145
+  and 152 s, without the 46 iterations a point met before / not taken: that stall is not explained,
+  and in CI a stall is a time-out of the whole wake bench, against about 5 minutes gained.
+- Trapezoidal integration ran the 30 us profile 11 % faster; it was not run to the end of the deck
+  and is not taken. Not tried: running the disturbance cases (re-enable, the two short disables,
+  the clock stops) one after another in one run, which would save their repeated cold wakes, about
+  16 % of the wake's simulated time, at the cost of cases that depend on each other.
 
 ## Layout
 Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, made by
