@@ -6,11 +6,11 @@ stability: loop gain of the SC amplifier's op-amp loop by Tian's double injectio
 *   Ti = i(Vz)/(1 - i(Vz))            with Vz = 0, Iz = 1 (i(Vz) flows fb -> oa_out through Vz)
 *   T  = (Tv Ti - 1)/(Tv + Ti + 2)    the loop gain, positive at low frequency
 * phase margin = 180 + phase(T) where |T| = 1.
-* The amplifier is built here from its leaves (opamp, sc_switches, cap_array) wired exactly as
-* spice/sc_amp.spice wires them (same instance lines, same nets), because ngspice cannot reach
-* x, pa and pb inside a subcircuit: the compensated resistors R1 (x to pa, across C1) and R2 (x to
-* pb, across C2), R1 C1 = R2 C2, give x a DC point in p2 without changing the loop's divider (DR-5);
-* they are bench parts, not the design's. vcm is tied to vbe1 as at the top level.
+* The amplifier is sc_amp itself, drawn and extracted where the sign-off hands its extraction. The
+* compensated resistors R1 (x to pa, across C1) and R2 (x to pb, across C2), R1 C1 = R2 C2, reach
+* its inner nets by their flattened names (xamp.x, xamp.pa, xamp.pb; the layout labels them) and
+* give x a DC point in p2 without changing the loop's divider (DR-5); they are bench parts, not the
+* design's. vcm is tied to vbe1 as at the top level.
 * The real ptat_core drives vbe1 (vcm and plates) and vbe2; the real bias_gen drives nb.
 * Next stage: the real sample_hold on oa_out with its 2 pF load on vref. In p2 it is held in track
 * mode with sh high (Cs, the 1 pF hold capacitor and the 2 pF load all on oa_out through their
@@ -33,6 +33,7 @@ stability: loop gain of the SC amplifier's op-amp loop by Tian's double injectio
 .include ../spice/opamp.spice
 .include ../spice/sc_switches.spice
 .include ../spice/cap_array.spice
+.include ../spice/sc_amp.spice
 .include ../spice/sample_hold.spice
 
 Vdd vdd 0 {vdd}
@@ -43,19 +44,16 @@ Ren ens en 1k
 Xbias vdd vss en pbias nb bias_ok bias_gen
 Xcore vdd vss pbias vbe1 vbe2 ptat_core
 
-* ---- sc_amp from its leaves, as spice/sc_amp.spice (vcm = vbe1)
-Xoa vdd vss vbe1 x oa_out nb p1 p1b opamp
-Xsw vdd vss x fb pa pb vbe1 vbe2 p1 p1b p1e p1eb p2 p2b sc_switches
-Xca x pa pb vss cap_array
-Cw_fb fb vss 10f $ estimated wire load, as in sc_amp
+* ---- the amplifier (vcm = vbe1)
+Xamp vdd vss vbe1 vbe2 vbe1 oa_out fb p1 p1b p1e p1eb p2 p2b nb sc_amp
 
 * ---- the break: voltage injection between oa_out (driver) and fb (load), current into fb
 Vz fb oa_out dc 0 ac 0
 Iz 0 fb dc 0 ac 0
 
 * ---- compensated DC path across C1 and C2 (bench parts): R1 C1 = R2 C2
-R1 x pa {r1}
-R2 x pb {r1*n1/10}
+R1 xamp.x xamp.pa {r1}
+R2 xamp.x xamp.pb {r1*n1/10}
 
 * ---- next stage: the sample-and-hold and its 2 pF load
 * gear lines on avg (low): the whole Cs bank samples during sh, as in track mode
