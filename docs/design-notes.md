@@ -587,3 +587,18 @@ sc_amp_coupling --corner tt --schematic`.
   fb: 1.336 / 1.343 / 1.337 fF (max 4 fF). Against the leaves extracted alone, the wiring drawn in
   sc_amp adds no capacitance from x to pb (55.33 fF in all, most of it the units' own metal4 over
   metal3) and 0.0003 fF from x to fb, and 3.9 fF from x to vss, mostly the 30 um metal5 drop.
+The next note is on a planted fault. Its figures come from the extracted layout of cap_array, patched
+and clean, in `signoff run signoff/cap_array.toml --only faults -j 2 --out build/so_fault` and
+`signoff run signoff/cap_array.toml --only lvs -j 2 --out build/so_clean` on 2026-12-26, and from
+`signoff sim signoff/cap_array.toml cap_ratio --corner tt` on the patched layout (patch applied by
+hand, `make layout`, then reverted) on the same day. LVS has no corner.
+- cap_array, planted fault x_trunk_short (tests/faults/x_trunk_short.patch, a [[fault]] in
+  signoff/cap_array.toml): layout/cap_array.tcl takes the x trunk's right end one line before the
+  column's own x is set, so the trunk stops at column 9 and the metal5 line of column 10, with the
+  top plates of its eight C1 units, joins nothing / C1 keeps 88 units on x, and cap_ratio at tt
+  gives C1 9.483 pF, C1/C2 8.80 against 9.6, and x_pb_excess 90.0 fF (row: 1 fF at most), which
+  would put VREF about 40 mV low (eight units at about 5.4 mV each, an estimate, not simulated) /
+  lvs:cap_array catches it: "cap_mim_m3_1: 3 in the layout, 2 in the schematic (parallel ones as
+  one); ... unmatched nets of the layout: net@(96.37,-72.3)c1 (1 cap_mim_m3_1 top plate)". The
+  clean layout passes the same check (156 devices and 4 ports match). The fault sits in the
+  array's own configuration because signoff/batteryref.toml, of kind models, has no lvs check.
