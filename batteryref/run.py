@@ -88,7 +88,7 @@ def leaf_includes():
     return "\n".join(f".include {ROOT / settings['schematic'].replace('{cell}', cell)}" for cell in settings["cells"]) + "\n"
 
 
-def bench_body(bench, folder):
+def bench_body(bench, folder, supplied=()):
     """The bench deck without its title, with absolute includes and $ROOT filled in.
 
     A d_cosim .vvp named under $ROOT is linked into the run folder, since ngspice lowers the case
@@ -101,6 +101,9 @@ def bench_body(bench, folder):
         match = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
         if match and not Path(match[1]).is_absolute():
             line = f".include {(path.parent / match[1]).resolve()}"
+        # Drop the schematic of a block that the netlist already defines (its extraction, say)
+        if match and Path(match[1]).stem in supplied and Path(match[1]).parent.name == "spice":
+            line = f"* {Path(match[1]).stem}: from the netlist above"
         vvp = re.search(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', line)
         if vvp:
             link = Path(folder) / Path(vvp[1]).name
@@ -121,7 +124,9 @@ def write_deck(bench, folder, header, cells, extra=""):
     # temperature) are stated again after the bench, whose own .param vdd is only a default, and
     # extra (a case's overrides, the tc bench's .temp) comes last of all.
     corner = "".join(line + "\n" for line in header.split("\n") if re.match(r"(?i)\s*\.(param|temp)\b", line))
-    deck.write_text(f"* {bench}, assembled by batteryref.run\n{header}{cells}\n{bench_body(bench, folder)}\n"
+    supplied = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", cells)}
+    supplied |= {Path(path).stem for path in re.findall(r"(?im)^\s*\.include\s+(\S+)", cells)}
+    deck.write_text(f"* {bench}, assembled by batteryref.run\n{header}{cells}\n{bench_body(bench, folder, supplied)}\n"
                     f"* the corner again, over the bench's defaults\n{corner}{extra}.end\n")
     return deck
 

@@ -602,3 +602,19 @@ hand, `make layout`, then reverted) on the same day. LVS has no corner.
   one); ... unmatched nets of the layout: net@(96.37,-72.3)c1 (1 cap_mim_m3_1 top plate)". The
   clean layout passes the same check (156 devices and 4 ports match). The fault sits in the
   array's own configuration because signoff/batteryref.toml, of kind models, has no lvs check.
+Figures from `signoff sim signoff/batteryref.toml BENCH --corner tt` with the four drawn blocks'
+layout keys in the sign-off (2026-12-26; sc_amp extracted, the other blocks schematic).
+- The stability deck built the amplifier from its three leaves, so it never saw sc_amp's drawn
+  wiring / ngspice can reach a net inside an instance by its flattened name (xamp.x), which the
+  layout labels / the deck instantiates sc_amp and hangs R1 and R2 on xamp.x, xamp.pa and xamp.pb:
+  pm_amplify 70.3 deg extracted against 71.3 on the schematic, pm_sample 82.6 against 83.4 (tt).
+- The sign-off read offset_shift's 0.004 mV on the extracted sc_amp (tt) as a missing unit
+  prefix / the bench lists shift_mv as printed in mV.
+- The wake and tc commands would have simulated the extracted leaves inside sc_amp's schematic
+  wiring / their decks .include spice/sc_amp.spice, and sc_amp was not in their cell lists / both
+  list sc_amp, and batteryref.run leaves out a deck's .include of a block that the netlist it is
+  handed already defines (a hand run's leaf includes count too).
+- The noise decks keep the leaves (pending: noise-leaves): noise.py tells the op-amp's devices from
+  the rest by their instance name, which the flat extraction of sc_amp does not keep. Noise at tt
+  with the extracted leaves: 220.4 and 243.5 uVrms at 27 and 85 C (226.2 and 249.6 on the
+  schematic with its estimated wire loads, CI run of 0bc48a4), 641.8 uVrms at ready at 85 C.
