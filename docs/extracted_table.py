@@ -68,6 +68,8 @@ def table(schematic, extracted):
     for spec in limits + own:
         name = spec["name"] + ("" if spec in limits else " (own)")
         places = sorted({where for row, where in list(schematic) + list(extracted) if row == spec["name"]}, key=order)
+        if not places:
+            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | - | not run | not run | - | - |")
         for where in places:
             before, after = schematic.get((spec["name"], where)), extracted.get((spec["name"], where))
             if after and "configured" in after[1]:
