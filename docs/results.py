@@ -2,8 +2,9 @@
 
     python docs/results.py [build/signoff/batteryref]
 
-Reads the run's spec/values.csv (every figure, where it was measured, schematic or extracted) and
-report.json (each row's status as the sign-off gave it, and the verdict), and the limits from
+Reads the run's spec/values.csv (every figure and where it was measured), report.json (each row's
+status as the sign-off gave it, its notes on the stretch rows, and the verdict), the netlists that
+each bench simulated (which blocks were extracted from their layout), and the limits from
 signoff/batteryref.limits.toml and the project's own rows in signoff/batteryref.toml (marked
 'own'); writes the table between the 'results' markers of README.md and of
 docs/datasheet.md. It judges nothing itself: the status column is the sign-off's.
@@ -12,6 +13,7 @@ docs/datasheet.md. It judges nothing itself: the status column is the sign-off's
 import csv
 import datetime
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -36,6 +38,19 @@ def short(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.3e}"
 
 
+def source(run, figure):
+    """Which blocks the row's bench simulated as extracted layout, from the netlists it was handed."""
+    bench = figure.split(".")[0]
+    drawn = set()
+    for netlist in (run / "spec").glob(f"{bench}/*/cells.spice"):
+        drawn |= set(re.findall(r"(?m)^\* (\w+), extracted by Magic", netlist.read_text()))
+    if "sc_amp" in drawn:
+        return "extracted sc_amp"
+    if drawn:
+        return "extracted " + ", ".join(sorted(drawn))
+    return "RTL" if bench == "logic" else "schematic"
+
+
 def table(run):
     limits = tomllib.loads((ROOT / "signoff/batteryref.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff/batteryref.toml").read_text()).get("spec", [])
@@ -47,14 +62,16 @@ def table(run):
             found.setdefault(line["row"], []).append(line)
     when = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     lines = [
-        f"Figures of `signoff run signoff/batteryref.toml`, {when:%Y-%m-%d}, on the **schematic** (the",
-        "hand-written SPICE blocks; no layout is drawn or extracted yet). Corners: tt (1.8 V, 27 C),",
-        "slow (ss, 1.7 V, -20 C, passives high), fast (ff, 1.98 V, 85 C, passives low); a figure sits in",
-        "the column of the corner that made it (noise: tt at 27 and 85 C; sigma: 30 mismatch samples at",
-        f"tt). Status is the sign-off's; the run's verdict was SIGNOFF {report['verdict']}.",
+        f"Figures of `signoff run signoff/batteryref.toml`, {when:%Y-%m-%d}. The source column names the",
+        "netlist that the row's bench simulated: extracted sc_amp is Magic's extraction of the drawn",
+        "switched-capacitor amplifier (op-amp, switches, C1/C2 array and their wiring, capacitance only)",
+        "with every other block on its hand-written schematic. Corners: tt (1.8 V, 27 C), slow (ss,",
+        "1.7 V, -20 C, passives high), fast (ff, 1.98 V, 85 C, passives low); a figure sits in the column",
+        "of the corner that made it (noise: tt at 27 and 85 C; sigma: 30 mismatch samples at tt). Status",
+        f"is the sign-off's; the run's verdict was SIGNOFF {report['verdict']}.",
         "",
-        "| row | limit | tt | slow | fast | status |",
-        "|---|---|---|---|---|---|",
+        "| row | limit | tt | slow | fast | source | status |",
+        "|---|---|---|---|---|---|---|",
     ]
     for spec in limits["spec"] + own:
         name = spec["name"] + ("" if spec in limits["spec"] else " (own)")
@@ -69,14 +86,17 @@ def table(run):
         item = items.get(name, {})
         status = STATUS.get(item.get("status"), item.get("status", "not run"))
         if spec.get("stretch"):
-            status = f"stretch, {'met' if item.get('status') == 'pass' else 'missed'} (gates nothing)"
+            said = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith(f"stretch row {spec['name']},")]
+            verdict = said[0].split(",")[1].split()[0] if said else "not judged"
+            status = f"stretch, {verdict} (gates nothing)"
         if not found.get(name):
             status = "no value: its bench failed" if item.get("status") == "error" else "not built yet (pending)"
         for corner in CORNERS:
             values = [float(line["value"]) for line in found.get(name, []) if line["where"].startswith(corner)]
             if len(values) > 3:
                 cells[corner] = [f"{short(min(values))} to {short(max(values))} ({len(values)} runs)"]
-        row = [f"{name}", limit_text(spec)] + ["<br>".join(cells[c]) or "-" for c in CORNERS] + [status]
+        origin = source(run, spec["figure"]) if found.get(name) else "-"
+        row = [f"{name}", limit_text(spec)] + ["<br>".join(cells[c]) or "-" for c in CORNERS] + [origin, status]
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines)
 
