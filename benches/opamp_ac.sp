@@ -5,8 +5,11 @@ opamp_ac: the op-amp alone: open-loop gain and GBW in p2, slew, input range, out
 *   point is the closed-loop one and the ac response above a few uHz is open loop. Load: the p2
 *   load, C2 in series with C1 (0.9 pF) plus the S/H's Cs (0.43 pF), as one 1.35 pF MIM capacitor.
 *   Its own supply source gives the op-amp's current.
-* Copy B (unity follower, same load): a 0.7 -> 1.2 V step through 1 kOhm with 1 ns edges for slew
-*   (10-90 % of 0.3 V inside the step); a DC sweep of its input for the input range (DR-2).
+* Copy B (unity follower, same load) in the p1 state, the only one in which the op-amp runs at unity
+*   gain (extra Miller capacitor in; in the p2 state the follower rings near 6 MHz): a 0.7 -> 1.2 V
+*   step through 1 kOhm with 1 ns edges for slew (the 0.76 to 1.04 V part of each edge), void
+*   (-999) unless the output has settled within 1 mV before each edge; a DC sweep of its input for
+*   the input range (DR-2).
 * Copy C (gain of 2, 10 MOhm bench divider to vss): output swing, the highest out whose error
 *   from 2 vin has grown by under 1 mV from its value at out = 1.0 V (open-loop gain still > ~60 dB).
 * Figures: idd_ua, a0_db, gbw_p2_mhz, pm_ol_p2_deg (unity-gain margin, information only: in p2 the
@@ -34,10 +37,14 @@ Cf inn cmdc 1
 Vcmdc cmdc 0 0.7
 Xoa vdda vss inp inn out nb p1 p1b opamp
 XCLa out vss sky130_fd_pr__cap_mim_m3_1 W=25.83 L=25.83 $ 1.35 pF: the p2 load
-* ---- copy B: follower
+* ---- copy B: follower, p1 state
+Vq1 q1s 0 {vdd}
+Vq1b q1bs 0 0
+Rq1 q1s q1 1k
+Rq1b q1bs q1b 1k
 Vst st 0 dc 0.7 PULSE(0.7 1.2 1u 1n 1n 4u 10u)
 Rst st fin 1k
-Xfo vdd vss fin fout fout nb p1 p1b opamp
+Xfo vdd vss fin fout fout nb q1 q1b opamp
 XCLb fout vss sky130_fd_pr__cap_mim_m3_1 W=25.83 L=25.83 $ 1.35 pF
 * ---- copy C: gain of 2
 Vg2 g2 0 dc 0.6
@@ -77,6 +84,17 @@ meas tran tdn when v(fout)=1.14 fall=1
 meas tran tdn2 when v(fout)=0.86 fall=1
 let slew_up_vus = 0.28/(tup2-tup)/1e6
 let slew_dn_vus = 0.28/(tdn2-tdn)/1e6
+* Void unless settled before each edge
+let lo_ptp = 0
+let hi_ptp = 0
+meas tran lo_ptp pp v(fout) from=0.8u to=0.99u
+meas tran hi_ptp pp v(fout) from=4.8u to=4.99u
+if lo_ptp > 1m
+  let slew_up_vus = -999
+end
+if hi_ptp > 1m
+  let slew_dn_vus = -999
+end
 echo "slew_up_vus = $&slew_up_vus"
 echo "slew_dn_vus = $&slew_dn_vus"
 dc vst 0.5 0.85 0.01

@@ -70,14 +70,17 @@ whole-circuit benches cannot show it).
 would never be drawn, checked or extracted, though 5 fF from x to the plate B wiring moves VREF
 by about 2.7 mV.
 
-*Held.* Yes, for the plan; no layout exists yet.
+*Held.* Yes, for the plan.
 
-*What was done.* The rule is written into the pending row of the layout (signoff/pending,
-layout-sc_amp): sc_amp is drawn as one block by a Magic Tcl script that places and wires the
-three leaves, passes DRC and LVS as sc_amp, and its extracted netlist is the one simulated for
-the rows marked extracted (offset, TC, phase margin).
+*What was done.* sc_amp is drawn as one block by layout/sc_amp.tcl, which places the three drawn
+leaves and wires x, the plate lines, the output and the phase tracks. It passes DRC (KLayout and
+Magic) and LVS as sc_amp in its own sign-off (signoff/sc_amp.toml), and signoff/batteryref.toml
+gives it a layout key, so the held, wake, tc, offset, stability, sleep and supply benches simulate
+Magic's extraction of the whole drawn amplifier. The noise decks take the extracted leaves instead
+(pending, noise-leaves). The wiring adds no capacitance from x to plate B and 3.9 fF from x to vss;
+the row x_feedback (sc_amp_coupling bench) bounds x to plate B and fb at 4 fF.
 
-*Status:* not built yet (listed).
+*Status:* built; the figures are in doc/extracted.md.
 
 Review after the first landing: findings and what became of them
 ================================================================
@@ -239,3 +242,78 @@ and Wake cases at the three corners).
      - None needed: below 1.7 V no wake time is specified; park is judged on its lead, its invalid
        time and a single rise of ready
      - wake case park
+
+
+Review of the drawn amplifier
+=============================
+
+One reviewer, given the specification and the changed part only (the four layout scripts, the
+schematics they match, the drawn blocks' sign-off files, the layout keys and the benches that
+changed), read the extraction and ran block benches and reduced decks at tt. L1 to L9 are that
+review's findings. Figures are from `signoff sim` at tt on 2026-12-26 unless a run is named; the
+extracted ones simulate sc_amp as Magic extracts it, with the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - L1
+     - The tc and wake commands ran the extracted leaves inside sc_amp's schematic wiring, while
+       the configuration said every bench simulates the extraction
+     - moderate
+     - Both list sc_amp, and batteryref.run leaves out a deck's include of a block that the netlist
+       defines (found before the review reached it; the reviewer read the commit before the fix)
+     - wake cold at tt on the extraction: final 1.24167 V, one sc_amp definition in the deck
+   * - L2
+     - 5.9 fF from p1eb to vbe1 along sc_amp's track bundle, estimated to move the held VREF by
+       0.3 to 0.8 mV
+     - moderate
+     - None needed: the held deck with that coupling and the 6.6 fF from p1e to vbe2 taken out of
+       the extraction moves VREF by +0.03 mV. The -0.81 mV from schematic to extraction comes
+       mostly from the 1.18 fF between x and fb (Sfb's own strips), which adds to C2 in p2
+     - held at tt: 1.24244 V schematic, 1.24163 V extracted, 1.24166 V without the two couplings
+   * - L3
+     - opamp_ac's follower rings near 6 MHz in the p2 state, so its slew figures are not slew
+     - moderate
+     - The follower runs in the p1 state, the only one in which the op-amp works at unity gain,
+       and its slew is void unless the output has settled before each edge: 0.92 / 1.09 V/us up /
+       down, no ringing (plotted). Settling in p2 stays judged by the held bench's residue
+     - opamp_ac (signoff/opamp.toml) at every corner
+   * - L4
+     - The MIM overlap term (metal4 over metal3 inside Cc and Ccx) makes the extracted phase
+       margin about 1.6 deg optimistic; the pending row misnamed where the 303 fF sits
+     - minor
+     - Pending row reworded (303 fF inside Ccx, 15 fF inside Cc); the term stays listed as a
+       'tool:' row
+     - pending extraction-mim-overlap; stability at every corner
+   * - L5
+     - x_feedback's 4 fF bound is looser than its comment's "1 fF more for the wiring"
+     - minor
+     - Comment corrected: the leaves hold 1.18 and 0.15 fF and the wiring none; the bound keeps
+       the block under DR-18's 5 fF
+     - sc_amp_coupling (signoff/sc_amp.toml)
+   * - L6
+     - The extraction counts x's diffusion twice on Sfb's dummies (a few fF of junction)
+     - minor
+     - None: a few fF on x to the supplies moves no row
+     - reading of build/extracted/sc_amp.spice
+   * - L7
+     - layout/opamp.tcl claimed Mpd and Mcp on the common centroid; they are single units
+     - minor
+     - Comment corrected
+     - reading of the script
+   * - L8
+     - sc_switches.tcl said nothing crosses x; sc_amp's vss column passes under it on metal1
+     - minor
+     - Comment corrected; the crossing is under 0.01 fF
+     - reading of the script and the extraction
+   * - L9
+     - README and docs/review.md said nothing was drawn or that the benches simulate the schematic
+     - minor
+     - Both rewritten with the extracted run
+     - README results table (docs/results.py)

@@ -115,8 +115,8 @@ set right 55.6
 
 # ---- PMOS mirror rows: 16 units W=8 L=4 on pg, dummies at both ends
 say "PMOS rows"
-# Each row is dummy + 8 units + dummy; the two rows together put M5, Mt, Mpd and Mcp on common
-# centroids (M5 at 4.5, Mt at 4.5 in unit columns 1 to 8).
+# Each row is dummy + 8 units + dummy; the two rows together put M5 and Mt on common centroids
+# (both at 4.5 in unit columns 1 to 8). Mpd and Mcp are single units in the middle columns.
 set pitch_p 4.85
 set rows_pmos [list \
     $y_pmos_high high {dummy out out out tail pg tail out out dummy} \

@@ -5,7 +5,8 @@
 #   right   x (metal2, along the bottom), pa and pb (metal2)
 #   top     vss (metal1), vbe1 p1eb p2 p1 fb p1b p2b p1e vbe2 (metal3), vdd (metal1), left to right
 #   bottom  none
-# x runs straight along the bottom on metal2 and nothing crosses it. The plate-B switches sit at
+# x runs straight along the bottom on metal2, and nothing in this block crosses it (in sc_amp the
+# vss column passes under it on metal1). The plate-B switches sit at
 # the top, so pb stays about 14 um from x (DR-18).
 
 units internal

@@ -618,3 +618,18 @@ layout keys in the sign-off (2026-12-26; sc_amp extracted, the other blocks sche
   the rest by their instance name, which the flat extraction of sc_amp does not keep. Noise at tt
   with the extracted leaves: 220.4 and 243.5 uVrms at 27 and 85 C (226.2 and 249.6 on the
   schematic with its estimated wire loads, CI run of 0bc48a4), 641.8 uVrms at ready at 85 C.
+Review of the drawn amplifier (doc/design_review.rst, L1 to L9); hand runs of 2026-12-26 at tt.
+- opamp_ac's follower rang near 6 MHz (454 mV peak-to-peak after the up-step, extracted op-amp),
+  so its slew figures (4.5 and 0.074 V/us) were not slew / the follower ran in the p2 state, where
+  the extra Miller capacitor is out and the op-amp is built for a feedback of about 1/11.6, not for
+  unity gain (pm_ol_p2 -12.3 deg) / the follower runs in the p1 state and its slew is void unless
+  the output has settled before each edge: 0.92 and 1.09 V/us, no ringing (`signoff sim
+  signoff/opamp.toml opamp_ac --corner tt`, extracted, plotted). The slew figures in
+  doc/crossings.md came from the ringing follower and are void until that page is rerun.
+- The held VREF falls by 0.81 mV from the schematic to the extraction (1.24244 to 1.24163 V,
+  `signoff sim signoff/batteryref.toml held --corner tt --samples 0`, with and without
+  --schematic). The review suspected the 5.9 fF from p1eb to vbe1 in sc_amp's track bundle / with
+  it and the 6.6 fF from p1e to vbe2 deleted from the extraction the held deck gives 1.24166 V, so
+  they move VREF by 0.03 mV; the 1.18 fF from x to fb (Sfb's own source and drain strips) adds to
+  C2 in p2, about -0.64 mV by (C1/C2) dVBE dC2/C2, and x to plate B beyond the units 0.15 fF about
+  -0.08 mV / none needed: VREF stays 7.6 mV inside its typical window.

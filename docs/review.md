@@ -6,8 +6,8 @@ doc/design_review.rst.
 
 Each finding of the plan's design review (DR-1 to DR-12, the architecture's review of the plan) with
 the test or run in this project that covers it, and its status on the schematic. Figures name
-their run; "schematic" means the hand-written SPICE blocks, not an extracted layout (none is drawn
-yet). Status "met" means the named test ran and passed at the corners listed; "pending" means the
+their run; "schematic" means the hand-written SPICE blocks: these runs of 2026-12-25 came before
+the amplifier was drawn, and doc/extracted.md sets the extracted figures beside them. Status "met" means the named test ran and passed at the corners listed; "pending" means the
 row stands in signoff/pending with the reason given there.
 
 | finding | test or run that covers it | status |
