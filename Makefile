@@ -1,5 +1,6 @@
 # batteryref: build, main job and tests.
-#   make sim       the whole circuit at the typical corner: held VREF, ready time, supply current
+#   make sim       the whole circuit at the typical corner, sc_amp as drawn and extracted: held VREF,
+#                  ready time, supply current (make sim-schematic: every block on its schematic)
 #   make test      the project's tests (Python measurements, the sequencer's logic benches)
 #   make signoff   the sign-off, whole (minutes; CI runs it)
 #   make crossings each block's shortest bench at the crossings of the corners (outside CI)
@@ -11,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches that the sign-off runs call python3: the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all sim test signoff crossings rtl venv layout clean
+.PHONY: all sim sim-schematic test signoff crossings rtl venv layout clean
 
 all: rtl venv
 
@@ -30,7 +31,11 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-sim: rtl venv
+# The sign-off's own deck of the held bench, at one corner and with no mismatch samples.
+sim: rtl venv layout
+	signoff sim signoff/batteryref.toml held --corner $(CORNER) --samples 0 -j 1 --out $(BUILD)/sim/held_$(CORNER)
+
+sim-schematic: rtl venv
 	$(PYTHON) -m batteryref.sim held --corner $(CORNER)
 
 test: rtl venv

@@ -106,8 +106,10 @@ outside CI).
 
 Both build build/venv with the Python packages the project imports (pytest, numpy, matplotlib)
 on first use; they need ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Python 3
-with venv, and PDK_ROOT holding sky130A. `.ci/run` calls the same targets and then the sign-off;
-`make signoff` runs the sign-off alone.
+with venv, and PDK_ROOT holding sky130A. `make sim` draws the amplifier first (`make layout`,
+Magic) and runs the sign-off's own held deck on its extraction (`signoff sim`); `make
+sim-schematic` runs the same bench with every block on its schematic. `.ci/run` calls the same
+targets and then the sign-off; `make signoff` runs the sign-off alone.
 
 ## Sign-off
 
