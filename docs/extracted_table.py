@@ -11,6 +11,8 @@ import csv
 import tomllib
 from pathlib import Path
 
+from results import source
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 
@@ -60,16 +62,16 @@ def order(where):
     return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), where)
 
 
-def table(schematic, extracted):
+def table(schematic, extracted, run):
     limits = tomllib.loads((ROOT / "signoff/batteryref.limits.toml").read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff/batteryref.toml").read_text()).get("spec", [])
-    lines = ["| row | limit | unit | where | schematic | extracted | change | extracted margin |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | unit | where | schematic | extracted | change | extracted margin | extracted run's netlist |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for spec in limits + own:
         name = spec["name"] + ("" if spec in limits else " (own)")
         places = sorted({where for row, where in list(schematic) + list(extracted) if row == spec["name"]}, key=order)
         if not places:
-            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | - | not run | not run | - | - |")
+            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | - | not run | not run | - | - | - |")
         for where in places:
             before, after = schematic.get((spec["name"], where)), extracted.get((spec["name"], where))
             if after and "configured" in after[1]:
@@ -80,7 +82,7 @@ def table(schematic, extracted):
             cells = [name, limit_text(spec), spec.get("unit", ""), where + count,
                      number(old) if old is not None else "not run", number(new) if new is not None else "not run",
                      f"{new - old:+.4g}" if None not in (old, new) else "-",
-                     number(margin(new, spec)) if new is not None else "-"]
+                     number(margin(new, spec)) if new is not None else "-", source(run, spec["figure"])]
             lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -93,7 +95,6 @@ def main():
     parser.add_argument("--extracted-run", required=True)
     args = parser.parse_args()
     schematic, extracted = figures(args.schematic), figures(args.extracted)
-    drawn = sorted({net for _, nets in extracted.values() for net in nets})
     text = "\n".join([
         "# Extracted against schematic",
         "",
@@ -103,13 +104,13 @@ def main():
         f"- schematic: {args.schematic_run}",
         f"- extracted: {args.extracted_run}",
         "",
-        "In the extracted run opamp, sc_switches, cap_array and sc_amp are simulated as Magic's",
-        "extraction of their drawn layout (capacitance only); the other blocks stay schematic. The",
-        f"extracted run's values.csv names its netlists as: {', '.join(drawn)}. A sampled row shows",
+        "The last column names what the row's bench simulated in the extracted run, read from the",
+        "netlists that run handed it: extracted sc_amp is Magic's extraction of the whole drawn",
+        "amplifier (capacitance only) with the other blocks on their schematics. A sampled row shows",
         "its worst sample. The change is extracted less schematic, and the margin is the extracted",
         "figure's distance to its nearer limit, in the row's unit.",
         "",
-        table(schematic, extracted),
+        table(schematic, extracted, Path(args.extracted)),
         "",
     ])
     out = ROOT / "doc/extracted.md"

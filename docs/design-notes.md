@@ -633,3 +633,30 @@ Review of the drawn amplifier (doc/design_review.rst, L1 to L9); hand runs of 20
   they move VREF by 0.03 mV; the 1.18 fF from x to fb (Sfb's own source and drain strips) adds to
   C2 in p2, about -0.64 mV by (C1/C2) dVBE dC2/C2, and x to plate B beyond the units 0.15 fF about
   -0.08 mV / none needed: VREF stays 7.6 mV inside its typical window.
+
+## Extracted amplifier at the three corners
+Figures from the clean-clone `.ci/run` of c1bfed5 (2026-12-26, 8 cores, 82 minutes, SIGNOFF FAIL),
+the first whole run with sc_amp simulated as extracted (the other blocks schematic); doc/extracted.md
+sets every row beside the schematic run of 0bc48a4.
+- The supply step at fast (1.98 to 1.7 V in 1 us while ready) leaves the band: wake_settle 58.8 us,
+  ready_after_valid -5.0 us, 0.45 ns of ready over an invalid VREF (attempt 1, analysis; pending) /
+  after the step the hold sits 1.0 to 1.2 mV above the case's final value (band 1.236 mV), and one
+  share-switch edge at 64 us peaks 1.36 mV above it for under 1 ns (plotted from the run's raw
+  file); the final is the averaging's fixed point, 0.73 mV under the last held value, because 50 us
+  after the step the hold is still settling at k = 1/16. On the schematic the same case peaked
+  1.09 mV, so the case had 0.15 mV of margin and the extraction's shifts (VREF -1.2 mV at fast)
+  took it / not mended yet: the next attempts are the hold's settling after a supply step (the
+  averaging restarting in a faster gear when the monitor sees the supply move) and the share
+  switch's edge.
+- supply_margin at slow is -2.87 mV (15.3 mV on the schematic; pending) / with the extracted
+  amplifier VREF at 1.600 V is 1.33 mV from its value at 1.98 V, just outside the band, where the
+  schematic stayed inside; the monitor holds mon_ok low up to 1.600 V on the falling staircase /
+  not mended yet.
+- The planted fault plates_on_vcm is no longer caught by the offset bench / the patch changes
+  spice/sc_amp.spice, and every bench now simulates the drawn sc_amp's extraction, so the slip never
+  reaches a simulation / the same patch is a fault of sc_amp's own sign-off, caught by its LVS; the
+  batteryref fault stays listed until a layout patch draws the slip too.
+- TC on the extracted amplifier: 30.4 / 29.8 / 31.0 ppm/C at tt / slow / fast, 44 ppm/C or more
+  inside the 75 ppm/C limit; pm_amplify 70.3 / 77.8 / 65.5 deg; offset_shift 0.004 / 0.009 /
+  0.122 mV. The whole run took 82 minutes against 62 on the schematic: a held deck takes about 160
+  s alone on the extraction against 126 s.
