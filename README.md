@@ -7,8 +7,10 @@ wake-up sequencer, and powers down between bursts (the 200 kHz clock may keep ru
 Every analog block is hand-written transistor-level SPICE on the kit's devices. The
 switched-capacitor amplifier (op-amp, switches and the C1/C2 array, and their wiring as sc_amp) is
 drawn by Magic Tcl scripts from the kit's generators (`make layout`), and each drawn block passes
-its own sign-off (`signoff/<block>.toml`: DRC, LVS, extraction). The whole-circuit benches still
-simulate the schematic, so every figure in the results table is from the schematic.
+its own sign-off (`signoff/<block>.toml`: DRC, LVS, extraction). Every whole-circuit and amplifier
+bench simulates Magic's extraction of the drawn sc_amp with the other blocks on their schematics;
+the results table names each row's source, and doc/extracted.md sets every row beside the
+schematic.
 
 ```
              en   clk

@@ -1,9 +1,10 @@
-# batteryref datasheet (preliminary: schematic)
+# batteryref datasheet (preliminary)
 
 Switched-capacitor bandgap reference with auto-zero offset cancellation, for the ADC of a
-wearable biopotential chip. SKY130 (sky130A), 1.8 V. Every figure here comes from the
-hand-written transistor-level schematic simulated in ngspice 45 with the kit's models; no layout
-is drawn or extracted yet, so no figure is post-layout. Each figure names the run that made it.
+wearable biopotential chip. SKY130 (sky130A), 1.8 V. The figures come from ngspice 45 with the
+kit's models. The switched-capacitor amplifier is drawn, and the whole-circuit figures simulate
+its extraction (capacitance only) with the other blocks on their hand-written schematics; each
+figure names the run that made it and its source.
 
 ## What it does
 
@@ -110,7 +111,9 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
   clock), and every simulated wake case holds VREF within 0.1 % of its final value whenever ready
   is high: cold enable, re-enable, 1 us disables in either phase, a stopped clock, supply ramps of
   100 us, 300 us and 1 ms (at those rates from 0.9 V up) with `en` tied high, the supply parked just above the trip with 20 mV
-  of ripple, and a step from 1.98 to 1.7 V while ready (wake bench).
+  of ripple, and a step from 1.98 to 1.7 V while ready (wake bench). The exception, with the
+  amplifier extracted, is that step at the fast corner: VREF stands up to 1.36 mV above its final
+  value for a few microseconds after it (see Not yet done).
 - **Noise at ready.** When ready rises the S/H has averaged only four samples: the estimated noise
   is 592 uVrms at 27 C and 665 uVrms at 85 C (noise bench, `python -m batteryref.noise --corner
   tt [--temp 85]`, 2026-12-25, schematic, an estimate), above the 300 uVrms of the steady state,
@@ -123,6 +126,8 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
 
 ## Not yet done
 
-The layout of the op-amp, switches and capacitor array, and of sc_amp as one block, with
-extraction; the real-number model of the held output; the sequencer through the kit's OpenROAD
-flow. signoff/pending lists every item with its reason.
+The layout of the blocks other than the switched-capacitor amplifier; the real-number model of
+the held output; the sequencer through the kit's OpenROAD flow. With the amplifier extracted, a
+supply step from 1.98 to 1.7 V at the fast corner leaves VREF up to 1.36 mV above its final value
+with ready high, and at the slow corner VREF is valid only from 1.603 V on a falling supply, while
+the monitor may keep ready high down to 1.600 V (supply_margin -2.87 mV). signoff/pending lists every item with its reason.
