@@ -2,10 +2,10 @@
 
     python docs/plots.py [build/signoff/batteryref]
 
-Reads the tc bench's logs (VREF at seven temperatures at each corner), the wake bench's raw files
+Reads the tc bench's logs (VREF at five temperatures at each corner), the wake bench's raw files
 (cold enable and the 300 us supply ramp at the typical corner, the supply step at fast) and the held bench's raw file (typical),
 and writes docs/vref_vs_temp.png, docs/wake.png and docs/held_cycle.png. Each plot says which run
-made it; all are schematic (no layout is extracted yet).
+made it; each simulates the extracted sc_amp with the other blocks on their schematics.
 """
 
 import datetime
@@ -26,7 +26,7 @@ DOCS = Path(__file__).resolve().parent
 
 def stamp(run):
     when = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-    return f"signoff run signoff/batteryref.toml, schematic, {when:%Y-%m-%d}"
+    return f"signoff run signoff/batteryref.toml, extracted sc_amp, {when:%Y-%m-%d}"
 
 
 def tc_plot(run, label):

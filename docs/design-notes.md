@@ -660,3 +660,6 @@ sets every row beside the schematic run of 0bc48a4.
   inside the 75 ppm/C limit; pm_amplify 70.3 / 77.8 / 65.5 deg; offset_shift 0.004 / 0.009 /
   0.122 mV. The whole run took 82 minutes against 62 on the schematic: a held deck takes about 160
   s alone on the extraction against 126 s.
+- The clean-clone `.ci/run` of 737c4fd (2026-12-26, 8 cores, empty HOME) passed in 86 minutes,
+  SIGNOFF OPEN, with the rows above listed; the drawn blocks' own sign-offs ended SIGNOFF PASS,
+  each planted layout or schematic fault of theirs caught by LVS.
