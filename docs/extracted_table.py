@@ -11,7 +11,7 @@ import csv
 import tomllib
 from pathlib import Path
 
-from results import source
+from results import limit_text, source
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
@@ -44,15 +44,6 @@ def margin(value, spec):
     return min(gaps)
 
 
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts)
-
-
 def number(value):
     return f"{value:.5g}"
 
@@ -65,13 +56,13 @@ def order(where):
 def table(schematic, extracted, run):
     limits = tomllib.loads((ROOT / "signoff/batteryref.limits.toml").read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff/batteryref.toml").read_text()).get("spec", [])
-    lines = ["| row | limit | unit | where | schematic | extracted | change | extracted margin | extracted run's netlist |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | where | schematic | extracted | change | extracted margin | extracted run's netlist |",
+             "|---|---|---|---|---|---|---|---|"]
     for spec in limits + own:
         name = spec["name"] + ("" if spec in limits else " (own)")
         places = sorted({where for row, where in list(schematic) + list(extracted) if row == spec["name"]}, key=order)
         if not places:
-            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | - | not run | not run | - | - | - |")
+            lines.append(f"| {name} | {limit_text(spec)} | - | not run | not run | - | - | - |")
         for where in places:
             before, after = schematic.get((spec["name"], where)), extracted.get((spec["name"], where))
             if after and "configured" in after[1]:
@@ -79,7 +70,7 @@ def table(schematic, extracted, run):
             old = worst(before[0], spec) if before else None
             new = worst(after[0], spec) if after else None
             count = f" ({len(after[0])} samples, worst)" if after and len(after[0]) > 1 else ""
-            cells = [name, limit_text(spec), spec.get("unit", ""), where + count,
+            cells = [name, limit_text(spec), where + count,
                      number(old) if old is not None else "not run", number(new) if new is not None else "not run",
                      f"{new - old:+.4g}" if None not in (old, new) else "-",
                      number(margin(new, spec)) if new is not None else "-", source(run, spec["figure"])]
@@ -108,7 +99,7 @@ def main():
         "netlists that run handed it: extracted sc_amp is Magic's extraction of the whole drawn",
         "amplifier (capacitance only) with the other blocks on their schematics. A sampled row shows",
         "its worst sample. The change is extracted less schematic, and the margin is the extracted",
-        "figure's distance to its nearer limit, in the row's unit.",
+        "figure's distance to its nearer limit, in the unit of the row's limit.",
         "",
         table(schematic, extracted, Path(args.extracted)),
         "",

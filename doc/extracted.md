@@ -10,64 +10,64 @@ The last column names what the row's bench simulated in the extracted run, read 
 netlists that run handed it: extracted sc_amp is Magic's extraction of the whole drawn
 amplifier (capacitance only) with the other blocks on their schematics. A sampled row shows
 its worst sample. The change is extracted less schematic, and the margin is the extracted
-figure's distance to its nearer limit, in the row's unit.
+figure's distance to its nearer limit, in the unit of the row's limit.
 
-| row | limit | unit | where | schematic | extracted | change | extracted margin | extracted run's netlist |
-|---|---|---|---|---|---|---|---|---|
-| vref_typical | >= 1.17 and <= 1.25 | V | tt | 1.2424 | 1.2416 | -0.00081 | 0.00837 | extracted sc_amp |
-| vref | >= 1.15 and <= 1.27 | V | tt | 1.2424 | 1.2416 | -0.00081 | 0.02837 | extracted sc_amp |
-| vref | >= 1.15 and <= 1.27 | V | slow | 1.2423 | 1.2417 | -0.00056 | 0.02826 | extracted sc_amp |
-| vref | >= 1.15 and <= 1.27 | V | fast | 1.2378 | 1.2366 | -0.00116 | 0.03339 | extracted sc_amp |
-| vref_sigma | <= 0.004 | V | tt, sigma of 30 samples | 0.0032046 | 0.0031942 | -1.043e-05 | 0.00080581 | extracted sc_amp |
-| offset_shift | <= 1 | mV | tt | 0.042 | 0.004 | -0.038 | 0.996 | extracted sc_amp |
-| offset_shift | <= 1 | mV | slow | 0.008 | 0.009 | +0.001 | 0.991 | extracted sc_amp |
-| offset_shift | <= 1 | mV | fast | 0.189 | 0.122 | -0.067 | 0.878 | extracted sc_amp |
-| tc | <= 75 | ppm/C | tt | 29.244 | 30.43 | +1.186 | 44.57 | extracted sc_amp |
-| tc | <= 75 | ppm/C | slow | 28.772 | 29.84 | +1.069 | 45.16 | extracted sc_amp |
-| tc | <= 75 | ppm/C | fast | 30.259 | 31.002 | +0.7431 | 43.998 | extracted sc_amp |
-| tc_stretch | <= 40 | ppm/C | tt | 29.244 | 30.43 | +1.186 | 9.5704 | extracted sc_amp |
-| tc_stretch | <= 40 | ppm/C | slow | 28.772 | 29.84 | +1.069 | 10.16 | extracted sc_amp |
-| tc_stretch | <= 40 | ppm/C | fast | 30.259 | 31.002 | +0.7431 | 8.998 | extracted sc_amp |
-| noise | <= 300 | uVrms | tt temp=27 | 226.15 | 220.44 | -5.714 | 79.561 | extracted cap_array, opamp, sc_switches |
-| noise | <= 300 | uVrms | tt temp=85 | 249.55 | 243.53 | -6.029 | 56.475 | extracted cap_array, opamp, sc_switches |
-| noise_stretch | <= 200 | uVrms | tt temp=27 | 226.15 | 220.44 | -5.714 | -20.439 | extracted cap_array, opamp, sc_switches |
-| noise_stretch | <= 200 | uVrms | tt temp=85 | 249.55 | 243.53 | -6.029 | -43.525 | extracted cap_array, opamp, sc_switches |
-| wake_settle | <= 40 | us | tt | 8.0682 | 8.1754 | +0.1073 | 31.825 | extracted sc_amp |
-| wake_settle | <= 40 | us | slow | 12.489 | 12.518 | +0.02926 | 27.482 | extracted sc_amp |
-| wake_settle | <= 40 | us | fast | 17.222 | 58.766 | +41.54 | -18.766 | extracted sc_amp |
-| wake_ready | <= 40 | us | tt | 35.704 | 35.704 | +0 | 4.2956 | extracted sc_amp |
-| wake_ready | <= 40 | us | slow | 38.505 | 38.505 | -8e-06 | 1.495 | extracted sc_amp |
-| wake_ready | <= 40 | us | fast | 35.704 | 35.704 | +0 | 4.296 | extracted sc_amp |
-| ready_after_valid | >= 0 | us | tt | 22.857 | 22.767 | -0.08935 | 22.767 | extracted sc_amp |
-| ready_after_valid | >= 0 | us | slow | 18.171 | 17.94 | -0.2307 | 17.94 | extracted sc_amp |
-| ready_after_valid | >= 0 | us | fast | 12.378 | -5.0016 | -17.38 | -5.0016 | extracted sc_amp |
-| idd_active | <= 60 | uA | tt | 48.477 | 48.518 | +0.0412 | 11.482 | extracted sc_amp |
-| idd_disabled | <= 200 | nA | fast | 5.4836 | 5.4859 | +0.00238 | 194.51 | extracted sc_amp |
-| pm_amplify | >= 55 | deg | tt | 71.163 | 70.255 | -0.9085 | 15.255 | extracted sc_amp |
-| pm_amplify | >= 55 | deg | slow | 78.684 | 77.812 | -0.8716 | 22.812 | extracted sc_amp |
-| pm_amplify | >= 55 | deg | fast | 66.089 | 65.526 | -0.5634 | 10.526 | extracted sc_amp |
-| pm_sample | >= 45 | deg | tt | 83.451 | 82.602 | -0.8493 | 37.602 | extracted sc_amp |
-| pm_sample | >= 45 | deg | slow | 89.435 | 88.81 | -0.6246 | 43.81 | extracted sc_amp |
-| pm_sample | >= 45 | deg | fast | 78.916 | 77.88 | -1.036 | 32.88 | extracted sc_amp |
-| bias_startup | <= 5 | us | tt | 1.1966 | 1.1966 | +0 | 3.8034 | schematic |
-| bias_startup | <= 5 | us | slow | 1.2151 | 1.2151 | +0 | 3.7849 | schematic |
-| bias_startup | <= 5 | us | fast | 1.2124 | 1.2124 | +0 | 3.7876 | schematic |
-| model_agreement | <= 2 | mV | - | not run | not run | - | - | - |
-| flow_violations | <= 0 |  | - | not run | not run | - | - | - |
-| slack_slow_setup | >= 0 | ns | - | not run | not run | - | - | - |
-| slack_slow_hold | >= 0 | ns | - | not run | not run | - | - | - |
-| slack_fast_setup | >= 0 | ns | - | not run | not run | - | - | - |
-| slack_fast_hold | >= 0 | ns | - | not run | not run | - | - | - |
-| ready_over_invalid (own) | <= 0 | ns | tt | 0 | 0 | +0 | 0 | extracted sc_amp |
-| ready_over_invalid (own) | <= 0 | ns | slow | 0 | 0 | +0 | 0 | extracted sc_amp |
-| ready_over_invalid (own) | <= 0 | ns | fast | 0 | 0.44633 | +0.4463 | -0.44633 | extracted sc_amp |
-| monitor_trip_up (own) | <= 1.7 | V | slow (30 samples, worst) | 1.67 | 1.67 | +0 | 0.03002 | schematic |
-| monitor_trip_up (own) | <= 1.7 | V | fast (30 samples, worst) | 1.67 | 1.67 | +0 | 0.03003 | schematic |
-| supply_margin (own) | >= 0 | mV | tt | 60 | 60 | +0 | 60 | extracted sc_amp |
-| supply_margin (own) | >= 0 | mV | slow | 15.27 | -2.87 | -18.14 | -2.87 | extracted sc_amp |
-| supply_margin (own) | >= 0 | mV | fast | 42.12 | 37.84 | -4.28 | 37.84 | extracted sc_amp |
-| noise_at_ready (own) | <= 700 | uVrms | tt temp=27 | 589.45 | 572.36 | -17.09 | 127.64 | extracted cap_array, opamp, sc_switches |
-| noise_at_ready (own) | <= 700 | uVrms | tt temp=85 | 659.65 | 641.82 | -17.83 | 58.185 | extracted cap_array, opamp, sc_switches |
-| share_step (own) | <= 0.1 | mV | tt | 0.0043025 | 0.0040564 | -0.0002461 | 0.095944 | extracted sc_amp |
-| share_step (own) | <= 0.1 | mV | slow | 0.0025821 | 0.0028815 | +0.0002995 | 0.097118 | extracted sc_amp |
-| share_step (own) | <= 0.1 | mV | fast | 0.0061324 | 0.0069644 | +0.0008319 | 0.093036 | extracted sc_amp |
+| row | limit | where | schematic | extracted | change | extracted margin | extracted run's netlist |
+|---|---|---|---|---|---|---|---|
+| vref_typical | >= 1.17 and <= 1.25 V | tt | 1.2424 | 1.2416 | -0.00081 | 0.00837 | extracted sc_amp |
+| vref | >= 1.15 and <= 1.27 V | tt | 1.2424 | 1.2416 | -0.00081 | 0.02837 | extracted sc_amp |
+| vref | >= 1.15 and <= 1.27 V | slow | 1.2423 | 1.2417 | -0.00056 | 0.02826 | extracted sc_amp |
+| vref | >= 1.15 and <= 1.27 V | fast | 1.2378 | 1.2366 | -0.00116 | 0.03339 | extracted sc_amp |
+| vref_sigma | <= 0.004 V | tt, sigma of 30 samples | 0.0032046 | 0.0031942 | -1.043e-05 | 0.00080581 | extracted sc_amp |
+| offset_shift | <= 1 mV | tt | 0.042 | 0.004 | -0.038 | 0.996 | extracted sc_amp |
+| offset_shift | <= 1 mV | slow | 0.008 | 0.009 | +0.001 | 0.991 | extracted sc_amp |
+| offset_shift | <= 1 mV | fast | 0.189 | 0.122 | -0.067 | 0.878 | extracted sc_amp |
+| tc | <= 75 ppm/C | tt | 29.244 | 30.43 | +1.186 | 44.57 | extracted sc_amp |
+| tc | <= 75 ppm/C | slow | 28.772 | 29.84 | +1.069 | 45.16 | extracted sc_amp |
+| tc | <= 75 ppm/C | fast | 30.259 | 31.002 | +0.7431 | 43.998 | extracted sc_amp |
+| tc_stretch | <= 40 ppm/C | tt | 29.244 | 30.43 | +1.186 | 9.5704 | extracted sc_amp |
+| tc_stretch | <= 40 ppm/C | slow | 28.772 | 29.84 | +1.069 | 10.16 | extracted sc_amp |
+| tc_stretch | <= 40 ppm/C | fast | 30.259 | 31.002 | +0.7431 | 8.998 | extracted sc_amp |
+| noise | <= 300 uVrms | tt temp=27 | 226.15 | 220.44 | -5.714 | 79.561 | extracted cap_array, opamp, sc_switches |
+| noise | <= 300 uVrms | tt temp=85 | 249.55 | 243.53 | -6.029 | 56.475 | extracted cap_array, opamp, sc_switches |
+| noise_stretch | <= 200 uVrms | tt temp=27 | 226.15 | 220.44 | -5.714 | -20.439 | extracted cap_array, opamp, sc_switches |
+| noise_stretch | <= 200 uVrms | tt temp=85 | 249.55 | 243.53 | -6.029 | -43.525 | extracted cap_array, opamp, sc_switches |
+| wake_settle | <= 40 us | tt | 8.0682 | 8.1754 | +0.1073 | 31.825 | extracted sc_amp |
+| wake_settle | <= 40 us | slow | 12.489 | 12.518 | +0.02926 | 27.482 | extracted sc_amp |
+| wake_settle | <= 40 us | fast | 17.222 | 58.766 | +41.54 | -18.766 | extracted sc_amp |
+| wake_ready | <= 40 us | tt | 35.704 | 35.704 | +0 | 4.2956 | extracted sc_amp |
+| wake_ready | <= 40 us | slow | 38.505 | 38.505 | -8e-06 | 1.495 | extracted sc_amp |
+| wake_ready | <= 40 us | fast | 35.704 | 35.704 | +0 | 4.296 | extracted sc_amp |
+| ready_after_valid | >= 0 us | tt | 22.857 | 22.767 | -0.08935 | 22.767 | extracted sc_amp |
+| ready_after_valid | >= 0 us | slow | 18.171 | 17.94 | -0.2307 | 17.94 | extracted sc_amp |
+| ready_after_valid | >= 0 us | fast | 12.378 | -5.0016 | -17.38 | -5.0016 | extracted sc_amp |
+| idd_active | <= 60 uA | tt | 48.477 | 48.518 | +0.0412 | 11.482 | extracted sc_amp |
+| idd_disabled | <= 200 nA | fast | 5.4836 | 5.4859 | +0.00238 | 194.51 | extracted sc_amp |
+| pm_amplify | >= 55 deg | tt | 71.163 | 70.255 | -0.9085 | 15.255 | extracted sc_amp |
+| pm_amplify | >= 55 deg | slow | 78.684 | 77.812 | -0.8716 | 22.812 | extracted sc_amp |
+| pm_amplify | >= 55 deg | fast | 66.089 | 65.526 | -0.5634 | 10.526 | extracted sc_amp |
+| pm_sample | >= 45 deg | tt | 83.451 | 82.602 | -0.8493 | 37.602 | extracted sc_amp |
+| pm_sample | >= 45 deg | slow | 89.435 | 88.81 | -0.6246 | 43.81 | extracted sc_amp |
+| pm_sample | >= 45 deg | fast | 78.916 | 77.88 | -1.036 | 32.88 | extracted sc_amp |
+| bias_startup | <= 5 us | tt | 1.1966 | 1.1966 | +0 | 3.8034 | schematic |
+| bias_startup | <= 5 us | slow | 1.2151 | 1.2151 | +0 | 3.7849 | schematic |
+| bias_startup | <= 5 us | fast | 1.2124 | 1.2124 | +0 | 3.7876 | schematic |
+| model_agreement | <= 2 mV | - | not run | not run | - | - | - |
+| flow_violations | <= 0 | - | not run | not run | - | - | - |
+| slack_slow_setup | >= 0 ns | - | not run | not run | - | - | - |
+| slack_slow_hold | >= 0 ns | - | not run | not run | - | - | - |
+| slack_fast_setup | >= 0 ns | - | not run | not run | - | - | - |
+| slack_fast_hold | >= 0 ns | - | not run | not run | - | - | - |
+| ready_over_invalid (own) | <= 0 ns | tt | 0 | 0 | +0 | 0 | extracted sc_amp |
+| ready_over_invalid (own) | <= 0 ns | slow | 0 | 0 | +0 | 0 | extracted sc_amp |
+| ready_over_invalid (own) | <= 0 ns | fast | 0 | 0.44633 | +0.4463 | -0.44633 | extracted sc_amp |
+| monitor_trip_up (own) | <= 1.7 V | slow (30 samples, worst) | 1.67 | 1.67 | +0 | 0.03002 | schematic |
+| monitor_trip_up (own) | <= 1.7 V | fast (30 samples, worst) | 1.67 | 1.67 | +0 | 0.03003 | schematic |
+| supply_margin (own) | >= 0 mV | tt | 60 | 60 | +0 | 60 | extracted sc_amp |
+| supply_margin (own) | >= 0 mV | slow | 15.27 | -2.87 | -18.14 | -2.87 | extracted sc_amp |
+| supply_margin (own) | >= 0 mV | fast | 42.12 | 37.84 | -4.28 | 37.84 | extracted sc_amp |
+| noise_at_ready (own) | <= 700 uVrms | tt temp=27 | 589.45 | 572.36 | -17.09 | 127.64 | extracted cap_array, opamp, sc_switches |
+| noise_at_ready (own) | <= 700 uVrms | tt temp=85 | 659.65 | 641.82 | -17.83 | 58.185 | extracted cap_array, opamp, sc_switches |
+| share_step (own) | <= 0.1 mV | tt | 0.0043025 | 0.0040564 | -0.0002461 | 0.095944 | extracted sc_amp |
+| share_step (own) | <= 0.1 mV | slow | 0.0025821 | 0.0028815 | +0.0002995 | 0.097118 | extracted sc_amp |
+| share_step (own) | <= 0.1 mV | fast | 0.0061324 | 0.0069644 | +0.0008319 | 0.093036 | extracted sc_amp |
