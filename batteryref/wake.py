@@ -1,7 +1,10 @@
 """The wake bench: the whole circuit woken in each way the part meets, and its worst case.
 
 Cases (benches/wake.sp takes them as .param overrides):
-  cold        supply up, en rises
+  cold        supply up, en rises (0.7 us before a clock rise)
+  late_high   supply up, en rises 50 ns before a clock fall: too late for the delayed clock to
+              rise, so en_sync waits a whole clock period (DR-23)
+  after_fall  supply up, en rises 50 ns after a clock fall
   reenable    enabled and settled, disabled for 20 us, enabled again
   dis_p1      a 1 us disable that starts inside p1
   dis_p2      a 1 us disable that starts inside p2
@@ -20,6 +23,7 @@ stays within 0.1 % of the final value. Ready counts as high wherever it is above
 instantaneous supply (from 0.5 V of supply up), and every such instant is judged: VREF must be
 inside the band there.
 Per case: settle (valid less time zero, at least 0); ready (ready's last rise less time zero);
+sync (en_sync's last rise less time zero);
 invalid (ns for which ready was high with VREF outside the band); and lead, the last rise less
 the valid time, or, where ready was ever high over an invalid VREF, the first such instant less
 the valid time (negative). A case gets a failing figure when its final VREF is outside 1.15 to
@@ -46,9 +50,12 @@ WINDOW = (1.15, 1.27)    # the VREF window of the rows at every corner
 FINALS_MV = 1.2          # the wakes' finals agree within this (DR-11)
 TOLERANCE = 1e-3         # VREF valid within 0.1 % of its final value
 PERIOD = 5e-6
-# name: (.param overrides). Edges sit away from the clock's edges (clock rises at 1 us + k*5 us).
+# name: (.param overrides). The clock rises at 1 us + k*5 us and falls 2.5 us later; edges sit away
+# from its edges except in late_high and after_fall.
 CASES = {
     "cold": {"t_en": 10.3e-6, "t_stop": 85e-6},
+    "late_high": {"t_en": 8.45e-6, "t_stop": 85e-6},
+    "after_fall": {"t_en": 8.55e-6, "t_stop": 85e-6},
     "reenable": {"t_en": 10.3e-6, "t_off": 60.3e-6, "t_on2": 80.3e-6, "t_stop": 155e-6},
     "dis_p1": {"t_en": 10.3e-6, "t_off": 61.5e-6, "t_on2": 62.5e-6, "t_stop": 140e-6},
     "dis_p2": {"t_en": 10.3e-6, "t_off": 64.0e-6, "t_on2": 65.0e-6, "t_stop": 140e-6},
@@ -107,7 +114,7 @@ def figures(vec, vdd, ramp, restart=None):
 
     restart: the time a stopped clock restarts; where it comes after en, it is time zero.
     """
-    for need in ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)", "v(xdut.sh)"):
+    for need in ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)", "v(xdut.sh)", "v(xdut.en_sync)"):
         if need not in vec:
             raise measure.MeasureError(f"the raw file lacks {need}")
     t, vref, ready, supply = vec["time"], vec["v(vref)"], vec["v(ready)"], vec["v(vdd)"]
@@ -125,7 +132,10 @@ def figures(vec, vdd, ramp, restart=None):
     valid = t[0] + measure.settle_time(t, vref, final, TOLERANCE, start=t[0])
     first_bad, invalid = measure.ready_over_invalid(t, ready, supply, vref, final, TOLERANCE)
     ups = measure.crossings(t, ready - supply / 2, 0.0)
+    syncs = measure.crossings(t, vec["v(xdut.en_sync)"] - supply / 2, 0.0)
     bad = []
+    if syncs.size == 0:
+        bad.append("en_sync never rises")
     if not WINDOW[0] <= final <= WINDOW[1]:
         bad.append(f"final VREF {final:.4f} V outside {WINDOW}")
     if ready[-1] < supply[-1] / 2 or ups.size == 0:
@@ -133,6 +143,7 @@ def figures(vec, vdd, ramp, restart=None):
     ready_at = ups[-1] if ups.size else np.nan
     lead = (first_bad if invalid > 0 else ready_at) - valid
     return {"settle": max(valid - t0, 0.0) * 1e6, "ready": (ready_at - t0) * 1e6, "lead": lead * 1e6,
+            "sync": (syncs[-1] - t0) * 1e6 if syncs.size else np.nan,
             "invalid": invalid * 1e9, "final": final, "last": held_values[-1], "rises": ups.size, "bad": bad}
 
 
@@ -167,9 +178,10 @@ def main(argv=None):
             case["bad"].append(f"finals differ by {spread:.2f} mV")
         if case["bad"]:
             print(f"wake case {name} fails: {'; '.join(case['bad'])}")
-            case["settle"], case["ready"], case["lead"] = FAIL_US, FAIL_US, -FAIL_US
+            case["settle"], case["ready"], case["lead"], case["sync"] = FAIL_US, FAIL_US, -FAIL_US, FAIL_US
         print(f"settle_{name}_us = {case['settle']:.4f}")
         print(f"ready_{name}_us = {case['ready']:.4f}")
+        print(f"sync_{name}_us = {case['sync']:.4f}")
         print(f"lead_{name}_us = {case['lead']:.6f}")
         print(f"invalid_{name}_ns = {case['invalid']:.4f}")
         print(f"final_{name}_v = {case['final']:.6f}")

@@ -55,14 +55,12 @@ Rg2 seq_gear2_s seq_gear2 1k
 Rg3 seq_gear3_s seq_gear3 1k
 
 .control
-save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
-* Largest step 40 ns: the cold and 1 ms ramp cases at tt gave the same figures at 5 and 20 ns
-* (finals within 3 uV, times within 10 ns); 40 ns was taken for CI time without that comparison.
-* Truncation tolerance 3 (ngspice lowers it to 1 when XSPICE parts are in): at 7 the whole CI run
-* showed a time reversal in the co-simulation (clkhalt) and ready falling with vdd and en steady
-* (tt cold); at 3, tt cold gave the same ready time as at 1 and clkhalt ran clean.
-set xtrtol=3
-tran 2n $&t_stop 0 40n
-write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg)
+save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg) v(xdut.en_sync)
+* Largest step 20 ns at ngspice's own truncation tolerance (1 with XSPICE parts in): halving it to
+* 10 ns moved neither en_sync nor ready (cold, late_high and after_fall at slow). At 40 ns, or with
+* xtrtol 3, en_sync set on the delayed clock's rise instead of its fall in some of these cases, and
+* ready came 10 us early.
+tran 2n $&t_stop 0 20n
+write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg) v(xdut.en_sync)
 .endc
 .end
