@@ -18,9 +18,11 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 .param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9 knee_rise=10u ramp_start=1u
 .param t_knee={t_ramp > 0 ? knee_rise : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
-* Sparse, not KLU: with KLU the disabled circuit took 46 Newton iterations a time point here (cold at
-* fast: 3 us in 9 minutes), where the held deck, driven by plain sources, does not.
-.option method=gear
+* Charge tolerance 1 fC (default 10 fC): a latch node of the logic holds a few fC, so at the default
+* the step control never saw one flip, and the simulator overturned en_sync's master latch with no
+* input moving, at 10 to 40 ns largest steps (a 2 ns step showed no flip). KLU: a third less run
+* time, the same en_sync and ready times.
+.option method=gear klu chgtol=1e-15
 .csparam t_stop={t_stop}
 
 Vbase vbase 0 PWL(0 {v_start} {ramp_start} {v_start} {ramp_start + t_knee} {t_ramp > 0 ? v_knee : v_base}
@@ -56,11 +58,10 @@ Rg3 seq_gear3_s seq_gear3 1k
 
 .control
 save v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg) v(xdut.en_sync)
-* Largest step 20 ns at ngspice's own truncation tolerance (1 with XSPICE parts in): halving it to
-* 10 ns moved neither en_sync nor ready (cold, late_high and after_fall at slow). At 40 ns, or with
-* xtrtol 3, en_sync set on the delayed clock's rise instead of its fall in some of these cases, and
-* ready came 10 us early.
-tran 2n $&t_stop 0 20n
+* Largest step 40 ns at ngspice's own truncation tolerance (1 with XSPICE parts in): halving it to
+* 20 ns moved neither en_sync nor ready (cold, late_high and after_fall at every corner). xtrtol 3
+* overturned en_sync's master latch even with the charge tolerance above.
+tran 2n $&t_stop 0 40n
 write wake.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.avg) v(xdut.en_sync)
 .endc
 .end
