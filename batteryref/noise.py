@@ -33,7 +33,8 @@ its noise is put together by hand from these terms (T in kelvin, k_B Boltzmann's
 
 After a wake the held output is noisier than vn until the average has converged. The same terms
 give it cycle by cycle, following the sequencer's counts (the parameter defaults of
-rtl/sequencer.sv: N_READY, N_AVG, N_GEAR1 to N_GEAR3, in rising clock edges after reset) and the
+rtl/sequencer.sv: N_READY, N_AVG, N_GEAR1 to N_GEAR3, in rising clock edges after reset, or after
+the supply monitor passes where it passes late) and the
 S/H's Cs bank (the units on cs, and on cs_g1 to cs_g3, which gear lines 1 to 3 drop in turn):
   track    p1^2 + p2^2 + k_B T/(Ch + Cload): before N_AVG each cycle's sample is the held value.
   v[n]     (1 - k)^2 v[n-1] + k^2 (p1^2 + p2^2 + ktc_cs^2 + ktc_share^2), from N_AVG on, with the

@@ -56,7 +56,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vec = raw.vectors(os.path.join(folder, "supply.raw"), "tran")
-        for need in ("time", "v(vref)", "v(vdd)", "v(xdut.sh)", "v(xdut.mon_ok)"):
+        for need in ("time", "v(vref)", "v(vdd)", "v(xdut.sh)", "v(mon_ok)"):
             if need not in vec:
                 raise measure.MeasureError(f"supply.raw lacks {need}")
         t, vdd = vec["time"], vec["v(vdd)"]
@@ -70,7 +70,7 @@ def main():
         period = np.median(np.diff(edges))
         window = (t >= end - period) & (t <= end - 20e-9)
         ripple = float(np.ptp(vec["v(vref)"][window]) * 1e3)
-        ok = vec["v(xdut.mon_ok)"] - vdd / 2
+        ok = vec["v(mon_ok)"] - vdd / 2
     except (raw.RawError, measure.MeasureError) as error:
         print(f"error: supply: {error}")
         return 1

@@ -21,7 +21,7 @@ Rclk clks clk 1k
 Ven ens 0 PWL(0 0 2.3u 0 2.302u {vdd})
 Ren ens en 1k
 
-Xdut vdd 0 clk en vref ready rst_n seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq batteryref
+Xdut vdd 0 clk en vref ready rst_n mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq batteryref
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.16 L=31.16
 XCrdy ready 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -29,9 +29,9 @@ Rseq vdd_seq 0 10meg
 
 * The sequencer: inputs read at vdd/2, outputs with 2 ns edges through 1 kOhm into seq_switch's
 * transistor buffers.
-Aadc [clk rst_n] [dclk drst] seq_in
+Aadc [clk rst_n mon_ok] [dclk drst dok] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-Aseq [dclk drst] [drdy davg dg1 dg2 dg3] seq_rtl
+Aseq [dclk drst dok] [drdy davg dg1 dg2 dg3] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
 Adac [drdy davg dg1 dg2 dg3] [seq_ready_s seq_avg_s seq_gear1_s seq_gear2_s seq_gear3_s] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
@@ -44,11 +44,11 @@ Rg3 seq_gear3_s seq_gear3 1k
 .tran 2n 68u 0 20n
 
 .control
-save v(vref) v(en) v(ready) v(vdd) i(Vsup) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(xdut.mon_ok) v(xdut.coarse_ok) v(rst_n)
+save v(vref) v(en) v(ready) v(vdd) i(Vsup) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(mon_ok) v(xdut.coarse_ok) v(rst_n)
 run
 meas tran idd_avg avg i(Vsup) from=51u to=66u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
-write held.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(xdut.mon_ok) v(xdut.coarse_ok) v(rst_n)
+write held.raw v(vref) v(en) v(ready) v(vdd) v(xdut.sh) v(xdut.p2) v(xdut.oa_out) v(xdut.avg) v(mon_ok) v(xdut.coarse_ok) v(rst_n)
 .endc
 .end

@@ -1,8 +1,8 @@
 seq_cosim: phase_gen, seq_switch and the co-simulated sequencer (Icarus through d_cosim)
-* en rises at 10 us, a bias_ok stand-in at 12 us (both through 1 kOhm, 2 ns edges); clk 200 kHz
+* en rises at 10 us, a stand-in for coarse_ok and mon_ok at 12 us (both through 1 kOhm, 2 ns edges); clk 200 kHz
 * with 2 ns edges through 1 kOhm. nb: 1 uA into a W 1 L 2 bias diode from 12 us (a bias_gen
 * stand-in, nb at vss before). The sequencer (rtl/sequencer.sv, compiled to
-* build/rtl/sequencer.vvp) runs in Icarus: one input vector [clk rst_n] through adc_bridge, one
+* build/rtl/sequencer.vvp) runs in Icarus: one input vector [clk rst_n mon_ok] through adc_bridge, one
 * output vector [ready avg gear1 gear2 gear3] through dac_bridge, 1 kOhm and the clamped buffers
 * of seq_switch. Bridge edges and thresholds are set explicitly. Each phase is loaded by 50 fF of
 * kit MIM, ready and avg by 50 fF, each gear line by 20 fF, the sequencer's domain vdd_seq by 1 pF
@@ -22,7 +22,7 @@ Rclk clks clk 1k
 Ven ens 0 PWL(0 0 10u 0 10.002u {vdd})
 Ren ens en 1k
 Vbok boks 0 PWL(0 0 12u 0 12.002u {vdd})
-Rbok boks bias_ok 1k
+Rbok boks ok 1k
 Ibias vdd nb PWL(0 0 12u 0 12.2u 1u)
 XMbias nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Rnb nb 0 100meg
@@ -39,7 +39,7 @@ XC8 shb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC9 shr 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC10 shrb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-Xss vdd 0 en_sync bias_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
+Xss vdd 0 en_sync ok ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
 + gear1 gear2 gear3 en seq_switch
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * stand-in for the sequencer cells' own current (0.18 uA on); lets vdd_seq fall while the header is off
@@ -51,9 +51,9 @@ XCg2 gear2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCg3 gear3 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * the sequencer: inputs read at vdd/2 (no unknown band, so an edge is one event), outputs with 2 ns edges
-Aadc [clk rst_n] [dclk drst] seq_in
+Aadc [clk rst_n ok] [dclk drst dok] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-Aseq [dclk drst] [drdy davg dg1 dg2 dg3] seq_rtl
+Aseq [dclk drst dok] [drdy davg dg1 dg2 dg3] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
 Adac [drdy davg dg1 dg2 dg3] [seq_ready_s seq_avg_s seq_gear1_s seq_gear2_s seq_gear3_s] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n

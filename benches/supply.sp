@@ -20,7 +20,7 @@ Rclk clks clk 1k
 Ven ens 0 PWL(0 0 2.3u 0 2.302u 1.98)
 Ren ens en 1k
 
-Xdut vdd 0 clk en vref ready rst_n seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq batteryref
+Xdut vdd 0 clk en vref ready rst_n mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq batteryref
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.16 L=31.16
 XCrdy ready 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCseq vdd_seq 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -35,8 +35,8 @@ Rg3 seq_gear3 0 1k
 .tran 2n 110u 0 10n
 
 .control
-save v(vref) v(vdd) v(xdut.sh) v(xdut.mon_ok)
+save v(vref) v(vdd) v(xdut.sh) v(mon_ok)
 run
-write supply.raw v(vref) v(vdd) v(xdut.sh) v(xdut.mon_ok)
+write supply.raw v(vref) v(vdd) v(xdut.sh) v(mon_ok)
 .endc
 .end

@@ -1,39 +1,54 @@
 `timescale 1ns / 1ps
-// sequencer: the wake-up sequencer of batteryref.
-//
-// Counts rising clock edges after rst_n rises. Each output rises on its own count and is held
-// until the next reset: ready on the N_READY-th edge, avg on the N_AVG-th, and the three gear
-// lines on N_GEAR1, N_GEAR2 and N_GEAR3. The counter saturates at the last of these counts, so it
-// never wraps.
-//
-// Every flop has an asynchronous active-low reset: the sequencer's domain is powered only while
-// en_sync is high (seq_switch), so its flops wake with random state, and the clock need not have an
-// edge while rst_n = en_sync & bias_ok is low. A synchronous reset would let that random state
-// raise ready at once (DR-10, DR-12). No initial blocks: flops start unknown in simulation too.
+// batteryref wake-up sequencer
 module sequencer #(parameter int N_READY = 6, N_AVG = 3, N_GEAR1 = 4, N_GEAR2 = 6, N_GEAR3 = 10)
-  (input logic clk, rst_n, output logic ready, avg, gear1, gear2, gear3);
+  (input logic clk, rst_n, supply_ok, output logic ready, avg, gear1, gear2, gear3);
 
   function automatic int larger(int a, int b);
     return (a > b) ? a : b;
   endfunction
 
+  function automatic int smaller(int a, int b);
+    return (a < b) ? a : b;
+  endfunction
+
   localparam int N_LAST = larger(larger(N_READY, N_AVG), larger(larger(N_GEAR1, N_GEAR2), N_GEAR3));
+  localparam int N_FIRST = smaller(smaller(N_READY, N_AVG), smaller(smaller(N_GEAR1, N_GEAR2), N_GEAR3));
   localparam int W = $clog2(N_LAST + 1);
 
   logic [W-1:0] count;
   logic [W-1:0] count_next;
+  logic restarted;
+  logic watched;
 
-  // Saturating increment: holds at N_LAST.
+  // Saturating edge count
   assign count_next = (count >= W'(N_LAST)) ? count : count + W'(1);
 
+  // The edges before the first output rises (track mode) count whatever the monitor says, so that
+  // a first decision read before the output has settled costs no time. Every later edge needs
+  // supply_ok, and one without it starts the count over; after that every edge needs it, so
+  // ready comes N_READY edges after the monitor passes again. supply_ok changes at the start of
+  // p1, half a clock period away from the edges that sample it.
+  assign watched = restarted || (count >= W'(N_FIRST - 1));
+
+  // Asynchronous reset: the domain is powered only while en_sync is high, so the flops wake with
+  // random state and may see no clock edge before rst_n rises (DR-10, DR-12).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
-      ready <= 1'b0;
-      avg   <= 1'b0;
-      gear1 <= 1'b0;
-      gear2 <= 1'b0;
-      gear3 <= 1'b0;
+      count     <= '0;
+      restarted <= 1'b0;
+      ready     <= 1'b0;
+      avg       <= 1'b0;
+      gear1     <= 1'b0;
+      gear2     <= 1'b0;
+      gear3     <= 1'b0;
+    end else if (watched && !supply_ok) begin
+      count     <= '0;
+      restarted <= 1'b1;
+      ready     <= 1'b0;
+      avg       <= 1'b0;
+      gear1     <= 1'b0;
+      gear2     <= 1'b0;
+      gear3     <= 1'b0;
     end else begin
       count <= count_next;
       ready <= (count_next >= W'(N_READY));

@@ -9,10 +9,11 @@
 *   en        enable: the part powers down while en is low
 *   vref      held reference, about 1.2 V, loaded outside by the ADC buffer's 2 pF
 *   ready     high once the sequencer has counted the wake-up cycles
-*   rst_n     to the co-simulated sequencer: its asynchronous reset, en_sync & mon_ok
+*   rst_n     to the co-simulated sequencer: its asynchronous reset, en_sync & coarse_ok
+*   mon_ok    to the co-simulated sequencer: the supply monitor's verdict, read on each clock edge
 *   seq_ready, seq_avg, seq_gear1..3   from the co-simulated sequencer (analog nodes out of its bridges)
 *   vdd_seq   the sequencer's supply, switched by the header in seq_switch (DR-9)
-.subckt batteryref vdd vss clk en vref ready rst_n seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq
+.subckt batteryref vdd vss clk en vref ready rst_n mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq
 * Phases, en_sync and the gated clock.
 xph vdd vss clk en nb en_sync p1 p1b p1e p1eb p2 p2b sh shb shr shrb phase_gen
 * Bias: enabled by en_sync alone (DR-10); coarse_ok: the bias runs and vdd is above a coarse trip.
@@ -26,12 +27,13 @@ xsh vdd vss oa_out sh shb shr shrb avg gear1 gear2 gear3 en_sync vref sample_hol
 * Supply comparator against oa_out late in p2, with hysteresis, and the clock watchdog.
 xmon vdd vss en_sync coarse_ok oa_out clk p1 p2 pb mon_ok supply_mon
 * Sequencer's power header, its reset, and the buffers and clamps on its outputs.
-xseq vdd vss en_sync mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
+xseq vdd vss en_sync coarse_ok mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq rst_n ready avg
 + gear1 gear2 gear3 en seq_switch
 Cw_en_sync en_sync vss 20f $ estimated wire load: en_sync runs to four blocks
 Cw_nb nb vss 20f $ estimated wire load: nb runs to the op-amp and phase generator
 Cw_vbe1 vbe1 vss 10f $ estimated wire load: core to amplifier
 Cw_vbe2 vbe2 vss 10f $ estimated wire load: core to amplifier
 Cw_oa_out oa_out vss 15f $ estimated wire load: amplifier to S/H and supply_mon
-Cw_mon_ok mon_ok vss 5f $ estimated wire load
+Cw_mon_ok mon_ok vss 10f $ estimated wire load: monitor to seq_switch and the sequencer
+Cw_coarse_ok coarse_ok vss 10f $ estimated wire load: bias_gen to supply_mon and seq_switch
 .ends batteryref
