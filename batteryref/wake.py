@@ -13,7 +13,9 @@ Cases (benches/wake.sp takes them as .param overrides):
   ramp300     the same in 300 us
   ramp1000    the same in 1 ms
   park        vdd parked 10 mV above the supply monitor's rising trip, with 20 mV of 200 kHz ripple
-  step        enabled at 1.98 V; once ready, the supply falls to 1.7 V in 1 us
+  step        enabled at 1.98 V; once ready, the supply falls to 1.7 V in 1 us, as the S/H's last gear
+              (k = 1/16) begins
+  step_gear2  the same step 10 us earlier, while the S/H averages in gear 2 (k = 1/8.4)
   clkhalt     enabled and ready, the clock stops (low) for 100 us and restarts
 Time zero of a case is its last en rising edge (or a stopped clock's restart, where that is later), or for a ramp vdd crossing 1.7 V (0.99 of the
 corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
@@ -66,6 +68,7 @@ CASES = {
     "ramp1000": {"t_ramp": 1000e-6},
     "park": {"t_en": 10.3e-6, "ripple": 0.010, "t_stop": 95e-6},
     "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 60.5e-6, "t_stop": 110e-6},
+    "step_gear2": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 50.5e-6, "t_stop": 100e-6},
     "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 55.0e-6, "t_clk_on": 155.0e-6, "t_stop": 235e-6},
 }
 # The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
