@@ -215,7 +215,7 @@ and Wake cases at the three corners).
      - Wake deck at a truncation tolerance of 7: the co-simulation stops on a time reversal in
        clkhalt, and ready falls with vdd and en steady (tt cold)
      - serious
-     - Tolerance 3: every case clean at tt and slow, and at fast but for the step case (W4)
+     - The wake deck stays at ngspice's own tolerance: 3 overturned en_sync's latch (DR-23)
      - wake bench, every case at every corner
    * - W2
      - dis_p2: ready still high 1.29 ns after VREF leaves its band
@@ -317,3 +317,23 @@ extracted ones simulate sc_amp as Magic extracts it, with the other blocks on th
      - minor
      - Both rewritten with the extracted run
      - README results table (docs/results.py)
+
+
+Review of the drawn amplifier's landing
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR-23
+     - en 50 ns before or after a clock fall, slow: ready 42.56 / 42.46 us
+     - serious
+     - Sequencer counts from en_sync and reads mon_ok; a lost first decision costs nothing: 32.55 us
+       at worst
+     - wake cases late_high, after_fall

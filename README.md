@@ -33,7 +33,7 @@ schematic.
                              |         +-----v-----+
                              +---------| seq_switch| header, rst_n, clamps
                                        +--+-----^--+
-                                   rst_n |     | seq_ready, seq_avg, seq_gear1..3
+                           rst_n, mon_ok |     | seq_ready, seq_avg, seq_gear1..3
                                          v     |
                                  +-------------------+
                                  | sequencer (RTL,   |---> ready

@@ -12,11 +12,14 @@ While `en` is high the part runs from the chip's 200 kHz clock: a beta-multiplie
 bipolar core (Q1 : 8 x Q2); a switched-capacitor amplifier (C1/C2 = 9.6) adds VBE1 and the scaled
 difference of the two VBEs in its amplify phase (p2), and stores the op-amp's offset on C2 in its
 auto-zero phase (p1); a sample-and-hold gives a held VREF that the ADC's reference buffer (2 pF)
-reads at any time. A small sequencer (synthesisable SystemVerilog) counts clock cycles after its
-reset: from the third cycle the S/H averages, as a running mean whose weight steps down in gears
-(1/2, 1/4, 1/8.4, then 1/16 a cycle), and after the sixth it raises `ready`. A supply monitor holds
-the sequencer in reset until the supply is high enough for a valid VREF and clears it if the clock
-stops. While `en` is low everything is off, VREF is clamped to vss and the sequencer's supply is
+reads at any time. A small sequencer (synthesisable SystemVerilog) counts rising clock edges from
+the first one after the bias is up: from the third the S/H averages, as a running mean whose weight
+steps down in gears (1/2, 1/4, 1/8.4, then 1/16 a cycle), and from the sixth `ready` is high. A
+supply monitor checks once a cycle that the supply is high enough for a valid VREF. The first two
+edges count without it, because its first decision can come before the output has settled; from
+the third edge on, each edge needs its consent, and an edge without it starts the count over. When
+the monitor clears (a low supply, or a stopped clock), ready, the averaging and the gears drop at
+once. While `en` is low everything is off, VREF is clamped to vss and the sequencer's supply is
 switched off; the clock may keep running.
 
 ## Pins
@@ -28,7 +31,7 @@ switched off; the clock may keep running.
 | en | in | high: run; low: power down. Synchronised to clk inside (en_sync), cleared at once by en low |
 | vref | out | held reference, about 1.24 V; designed for a 2 pF load (the ADC's reference buffer) |
 | ready | out | high once VREF is valid; low while disabled or in reset |
-| rst_n, seq_ready, seq_avg, seq_gear1..3, vdd_seq | internal | the sequencer's reset, outputs and switched supply (brought out for co-simulation) |
+| rst_n, mon_ok, seq_ready, seq_avg, seq_gear1..3, vdd_seq | internal | the sequencer's reset, the supply monitor's verdict, the sequencer's outputs and switched supply (brought out for co-simulation) |
 
 ## Operating conditions
 
@@ -40,12 +43,14 @@ switched off; the clock may keep running.
 | vref load | | 2 pF | |
 
 The supply monitor (supply_mon) compares 0.75 of vdd with the amplifier's output late in every
-amplify phase and holds the sequencer in reset below its trip: ready rises once vdd has passed
-1.660 V and falls below 1.620 V (with the output at 1.24 V; the trips scale with VREF), at every
-corner (detector bench, `python -m batteryref.sim detector --corner C`, 2026-12-25, schematic).
-Below about 1.05 to 1.36 V a coarse detector in bias_gen keeps it in reset regardless, so no
-supply from zero up raises ready early. If the clock stops with `en` high, ready falls within a
-few microseconds (6.1 us at fast, wake bench) and the S/H returns to track mode until the clock has run for six cycles again.
+amplify phase and holds ready low and the S/H in track mode below its trip: ready can rise six
+cycles after vdd has passed 1.660 V and falls below 1.620 V (with the output at 1.24 V; the trips
+scale with VREF), at every corner (detector bench, `python -m batteryref.sim detector --corner C`,
+2026-12-25, schematic). Below about 1.05 to 1.36 V a coarse detector in bias_gen keeps the
+sequencer in reset regardless, so no supply from zero up raises ready early. If the clock stops
+with `en` high, ready falls 5.2 to 5.6 us after the clock's last edge (wake case clkhalt, `signoff
+sim signoff/batteryref.toml wake --corner C`, 2026-12-26, extracted) and the S/H returns to track
+mode until the clock has run for six cycles again.
 
 ## Electrical characteristics
 
@@ -109,14 +114,20 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
 
 ## Using it
 
-- Wait for `ready` before converting. It rises 6 clock cycles after the monitor's first good
-  decision, about 34 us after `en` (up to 5 us more with `en` at its worst phase against the
-  clock), and every simulated wake case holds VREF within 0.1 % of its final value whenever ready
-  is high: cold enable, re-enable, 1 us disables in either phase, a stopped clock, supply ramps of
-  100 us, 300 us and 1 ms (at those rates from 0.9 V up) with `en` tied high, the supply parked just above the trip with 20 mV
-  of ripple, and a step from 1.98 to 1.7 V while ready (wake bench). The exception, with the
-  amplifier extracted, is that step at the fast corner: VREF stands up to 1.36 mV above its final
-  value for a few microseconds after it (see Not yet done).
+- Wait for `ready` before converting. It rises on the sixth rising clock edge after the bias is
+  up: 27.7 to 32.6 us after `en`, depending on the phase of `en` against the clock. The latest is
+  32.55 us, with `en` rising 50 ns before a clock fall, at tt, slow and fast and at the crossings
+  of 1.7 and 1.98 V with -20 and 85 C (wake bench, `signoff sim signoff/batteryref.toml wake
+  --corner C`, and the same deck at the crossings, 2026-12-26, extracted). Every simulated wake
+  case holds VREF within 0.1 % of its final value whenever ready is high, and VREF is valid at
+  least 12.3 us before ready rises: cold enable at three phases of `en`, re-enable, 1 us disables
+  in either phase, a stopped clock, supply ramps of 100 us, 300 us and 1 ms (at those rates from
+  0.9 V up) with `en` tied high, the supply parked just above the trip with 20 mV of ripple, and a
+  step from 1.98 to 1.7 V while ready. The exception is that step at the fast corner within the
+  first 20 us after ready rises, while the S/H averages with a weight of 1/8.4: VREF then peaks
+  1.38 mV above its final value at share edges (the band is 1.24 mV) for under 0.1 ns, and sits
+  about 0.8 mV above it for tens of microseconds (hand runs of the wake deck, 2026-12-26,
+  extracted; see Not yet done).
 - **Noise at ready.** When ready rises the S/H has averaged only four samples: the estimated noise
   is 592 uVrms at 27 C and 665 uVrms at 85 C (noise bench, `python -m batteryref.noise --corner
   tt [--temp 85]`, 2026-12-25, schematic, an estimate), above the 300 uVrms of the steady state,
@@ -131,6 +142,7 @@ The plots are drawn by `python docs/plots.py` from the sign-off run named in eac
 
 The layout of the blocks other than the switched-capacitor amplifier; the real-number model of
 the held output; the sequencer through the kit's OpenROAD flow. With the amplifier extracted, a
-supply step from 1.98 to 1.7 V at the fast corner leaves VREF up to 1.36 mV above its final value
-with ready high, and at the slow corner VREF is valid only from 1.603 V on a falling supply, while
-the monitor may keep ready high down to 1.600 V (supply_margin -2.87 mV). signoff/pending lists every item with its reason.
+supply step from 1.98 to 1.7 V at the fast corner in the first 20 us after ready leaves VREF up
+to 1.38 mV above its final value with ready high, and at the slow corner VREF is valid only
+from 1.604 V on a falling supply, while the monitor may keep ready high down to 1.600 V
+(supply_margin -3.86 mV). signoff/pending lists every item with its reason.

@@ -445,6 +445,66 @@ over its whole run.
   Detector: trip up 1.660 V and down 1.620 V at all seven crossings, two edges each. seq_cosim: 28
   figures at each crossing, none judged a miss.
 
+## Wake at the enable's worst phases
+Figures are from hand runs of 2026-12-26 with the extracted sc_amp: the sign-off's wake deck
+(`signoff sim signoff/batteryref.toml wake --corner C`, or the same deck with one case and the
+step control named), corner passives unless stated.
+- At slow, ready rose 42.56 us after en when en rose 50 ns before a clock fall (late_high),
+  42.46 us when it rose 50 ns after one (after_fall) and 40.71 us in the cold case (20 ns largest
+  step) / two waits added up: en_sync sets on the delayed clock's fall after a whole enabled
+  clock-high phase, up to 5.25 us after en, and the supply monitor's first decision, at the end of
+  the first amplify phase, reads an output that has not settled at slow; mon_ok, which held the
+  sequencer in reset, then rose a cycle later, and the six counts began only there / the
+  sequencer's reset is en_sync and coarse_ok, and the sequencer reads mon_ok on each clock edge
+  itself: the edges before its first output count whatever the monitor says, every later edge
+  needs mon_ok, and one without it starts the count over, after which every edge needs it, as
+  before. seq_switch still clamps ready, avg and the gear lines with en_sync and mon_ok, so a
+  monitor that clears takes them down with no clock edge. The counts are unchanged, so the
+  averaging before ready and the noise at ready are too. Ready now rises 32.55 us after en at
+  worst (late_high) at tt, slow and fast, with VREF valid 17.6 us before it or more in every case
+  and no instant of ready over an invalid VREF. At slow, en swept over one clock period (nine
+  phases, 50 ns to 4.8 us after a clock fall) gives ready 27.7 to 32.5 us after en, each lead
+  +17.64 us. At the crossings of 1.7 and 1.98 V, -20 and 85 C and tt, ss and ff (passives
+  nominal, high and low with them), late_high and after_fall give ready 32.45 to 32.56 us,
+  leads +12.3 us (ss, 1.98 V, 85 C) or more, no ready over an invalid VREF. Ramps, parked supply,
+  disables and stopped clocks keep their six counts after the monitor passes: ramp100 at fast
+  still sets the worst lead, +12.37 us.
+- The wake deck's step control hid the case: at slow, a 40 ns largest step at truncation tolerance
+  3 set en_sync 0.78 us after en in the cold case, on the delayed clock's rise, and ready 30.7 us
+  after en, in a case that takes 40.7 us / the simulator overturned en_sync's master latch with
+  no input moving (m rose while ckd and rst stood at 0 V). A latch node holds a few fC, under
+  the default charge tolerance of 10 fC, so the step control never saw it flip. The same flip
+  came at 40 ns with the default tolerance (late_high and after_fall at slow) and at 20 and 10
+  ns (late_high at fast); 2 and 5 ns steps at fast showed none, with mb falling only once ckd is
+  above 0.9 V and the slave's input s staying under 5 mV, so the latch itself has no race / the wake deck runs with a 1 fC charge
+  tolerance, the default truncation tolerance, a 40 ns largest step and KLU. Halving the step to
+  20 ns moved neither en_sync nor ready (cold, late_high and after_fall at every corner), and
+  the cold case costs 42 % more run time than at the old control (165 s against 116 s, three
+  runs side by side). The held deck (20 ns, KLU) shows the same flip at slow: coarse_ok, which
+  needs en_sync, rises 0.64 us after en, where a 5 ns step sets en_sync 1.40 us after en. Its
+  figures are read from its last cycles, and it was not changed.
+- The supply step at fast still fails when it comes in gear 2: the wake case step (1.98 to 1.7 V
+  from 60.5 us) now meets every wake row at fast (settle 11.87 us, lead +18.83 us, no ready over
+  an invalid VREF), but only because the count starting a cycle earlier puts gear 3 (k = 1/16)
+  at the step. The same step at 45.5, 50.5 and 55.5 us, in gear 2 (k = 1/8.4), gives settle 48.3,
+  53.3 and 63.3 us, leads -9.6, -9.6 and -14.6 us and 0.08 to 0.09 ns of ready over an invalid
+  VREF: the cycle caught by the step lifts the hold about 0.5 mV, to about 1.1 mV above the final
+  value, and the share edges cross the band. On the earlier design the case at 60.5 us, in gear 2
+  there, gives settle 83.3 us and lead -45.0 us at this step control (58.8 us and -5.0 us at the
+  old one). The wake bench now carries the step in gear 2 as its own case, step_gear2 (from
+  50.5 us), so that the miss stays in the rows / not mended here: the candidates stay those of the
+  notes above (the hold's pedestal and its supply dependence).
+
+- supply_margin at slow reads -3.86 mV with the repair against -2.87 mV before (the sign-off's
+  supply deck, its own step control) / the figure moves about 34 mV for each mV of VREF error at
+  the 1.60 V level, and the repair moved that error by 28 uV; the bench holds the sequencer's
+  outputs low, so the repair reaches it only through two gates and 15 fF of estimated wire on
+  logic nets (without the wire: -3.40 mV). The bench does not resolve the figure: with a 1 fC
+  charge tolerance the same deck gives +4.13 mV before the repair and +3.90 mV after, and with a
+  5 ns largest step as well +0.94 and +0.73 mV / the repair stays, since every run that the charge
+  tolerance resolves moves the figure by 0.21 to 0.23 mV, under a tenth of it; the supply bench's
+  step control is not changed here, and its row stays pending with the bench's own figure.
+
 ## CI time
 Figures from hand runs of 2026-12-26 on this 8-core machine (schematic, ngspice 45): the sign-off's
 own decks from the clean-clone CI run of 0bc48a4 (tt, slow, fast; corner passives), rerun alone or

@@ -23,4 +23,4 @@ row stands in signoff/pending with the reason given there.
 | DR-9 sequencer leakage unseen | sleep bench at the fast corner with the header (spice/seq_switch.spice) | pending in part: idd_disabled 74.6 nA at fast (limit 200) (signoff run, 2026-12-25, schematic) with a 10 MOhm stand-in for the sequencer's cells; their flow netlist is not built yet (signoff/pending: sleep-sequencer-cells) |
 | DR-10 short disable left ready high | one en_sync, cleared at once by en, set on a clock edge, drives bias, S/H clamp and sequencer reset; wake cases dis_p1, dis_p2 (1 us disables) and clkstop | met: dis_p1, dis_p2 and clkstop leads >= +17.9 us at every corner (signoff run, 2026-12-25, schematic) |
 | DR-11 bias stuck at zero passed | startup bench judges the final current against 25 % of its design value (bias_us = 999 otherwise); wake judges finals against the VREF window and against each other (1.2 mV) | met: bias_startup 1.34 / 1.30 / 1.43 us (limit 5); wake finals within 0.31 mV of each other at every corner (signoff run, 2026-12-25, schematic) |
-| DR-12 no reset at power-up with en high | rst_n = en_sync & bias_ok; Icarus reset test (tests/logic/tb_sequencer.sv, reset_unknowns); wake ramp cases (100, 300 and 1000 us) judged by ready_lead_us | pending in part: logic_reset 0 unknowns (signoff run, 2026-12-25, schematic); wake ramps met at tt and slow, not at fast (ramp1000 lead -158.1 us; signoff/pending: ready_after_valid) |
+| DR-12 no reset at power-up with en high | rst_n = en_sync & coarse_ok (bias_gen's bias_ok with its coarse supply detector); Icarus reset test (tests/logic/tb_sequencer.sv, reset_unknowns); wake ramp cases (100, 300 and 1000 us) judged by ready_lead_us | pending in part: logic_reset 0 unknowns (signoff run, 2026-12-25, schematic); wake ramps met at tt and slow, not at fast (ramp1000 lead -158.1 us; signoff/pending: ready_after_valid) |
