@@ -99,6 +99,9 @@ is the sign-off's; the run's verdict was SIGNOFF OPEN.
 | share_step (own) | <= 0.1 mV | 0.004056 | 0.002882 | 0.006964 | extracted sc_amp | met |
 <!-- end of results -->
 
+idd_disabled is measured with en held low from power-up. After a disable the current is higher
+at first and decays toward this figure.
+
 Rows marked (own) are the project's: they hold the supply monitor's trips, ready over every
 instant of the wake cases, the noise at ready and the share step. The datasheet (docs/datasheet.md)
 has the curves; doc/design_review.rst and docs/review.md map the design reviews' findings to the

@@ -102,6 +102,9 @@ is the sign-off's; the run's verdict was SIGNOFF OPEN.
 | share_step (own) | <= 0.1 mV | 0.004056 | 0.002882 | 0.006964 | extracted sc_amp | met |
 <!-- end of results -->
 
+idd_disabled is measured with en held low from power-up. After a disable the current is higher
+at first and decays toward this figure.
+
 ## Curves
 
 ![Held VREF over temperature at the three corners](vref_vs_temp.png)
