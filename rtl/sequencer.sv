@@ -18,17 +18,17 @@ module sequencer #(parameter int N_READY = 6, N_AVG = 3, N_GEAR1 = 4, N_GEAR2 = 
   logic [W-1:0] count;
   logic [W-1:0] count_next;
   logic restarted;
-  logic watched;
-
-  // Saturating edge count
-  assign count_next = (count >= W'(N_LAST)) ? count : count + W'(1);
+  logic restart;
 
   // The edges before the first output rises (track mode) count whatever the monitor says, so that
   // a first decision read before the output has settled costs no time. Every later edge needs
   // supply_ok, and one without it starts the count over; after that every edge needs it, so
   // ready comes N_READY edges after the monitor passes again. supply_ok changes at the start of
   // p1, half a clock period away from the edges that sample it.
-  assign watched = restarted || (count >= W'(N_FIRST - 1));
+  assign restart = !supply_ok && (restarted || count >= W'(N_FIRST - 1));
+
+  // Saturating edge count, back to zero on a restart
+  assign count_next = restart ? '0 : (count >= W'(N_LAST)) ? count : count + W'(1);
 
   // Asynchronous reset: the domain is powered only while en_sync is high, so the flops wake with
   // random state and may see no clock edge before rst_n rises (DR-10, DR-12).
@@ -41,21 +41,14 @@ module sequencer #(parameter int N_READY = 6, N_AVG = 3, N_GEAR1 = 4, N_GEAR2 = 
       gear1     <= 1'b0;
       gear2     <= 1'b0;
       gear3     <= 1'b0;
-    end else if (watched && !supply_ok) begin
-      count     <= '0;
-      restarted <= 1'b1;
-      ready     <= 1'b0;
-      avg       <= 1'b0;
-      gear1     <= 1'b0;
-      gear2     <= 1'b0;
-      gear3     <= 1'b0;
     end else begin
-      count <= count_next;
-      ready <= (count_next >= W'(N_READY));
-      avg   <= (count_next >= W'(N_AVG));
-      gear1 <= (count_next >= W'(N_GEAR1));
-      gear2 <= (count_next >= W'(N_GEAR2));
-      gear3 <= (count_next >= W'(N_GEAR3));
+      count     <= count_next;
+      restarted <= restarted || restart;
+      ready     <= (count_next >= W'(N_READY));
+      avg       <= (count_next >= W'(N_AVG));
+      gear1     <= (count_next >= W'(N_GEAR1));
+      gear2     <= (count_next >= W'(N_GEAR2));
+      gear3     <= (count_next >= W'(N_GEAR3));
     end
   end
 
