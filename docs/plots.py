@@ -3,7 +3,8 @@
     python docs/plots.py [build/signoff/batteryref]
 
 Reads the tc bench's logs (VREF at five temperatures at each corner), the wake bench's raw files
-(cold enable and the 300 us supply ramp at the typical corner, the supply step at fast) and the held bench's raw file (typical),
+(enable at its worst phase and the 300 us supply ramp at the typical corner, the supply step in
+gear 2 at fast) and the held bench's raw file (typical),
 and writes docs/vref_vs_temp.png, docs/wake.png and docs/held_cycle.png. Each plot says which run
 made it; each simulates the extracted sc_amp with the other blocks on their schematics.
 """
@@ -49,7 +50,8 @@ def tc_plot(run, label):
 
 def wake_plot(run, label):
     fig, axes = plt.subplots(3, 1, figsize=(6, 7.4))
-    for ax, case, title in ((axes[0], "cold", "enable at 10.3 us"), (axes[1], "ramp300", "vdd ramp 0 to 1.8 V in 300 us, en tied high")):
+    for ax, case, title in ((axes[0], "late_high", "enable at 8.45 us, 50 ns before a clock fall"),
+                            (axes[1], "ramp300", "vdd ramp 0 to 1.8 V in 300 us, en tied high")):
         vec = raw.vectors(run / "spec/wake/tt" / case / "wake.raw")
         t = vec["time"] * 1e6
         ax.plot(t, vec["v(vref)"], label="vref")
@@ -61,9 +63,9 @@ def wake_plot(run, label):
         ax.legend(fontsize=8, loc="lower right")
         ax.grid(alpha=0.3)
 
-    # Show the supply step at fast: VREF against the final value at 1.7 V, as the wake bench reads it.
+    # Show the supply step in gear 2 at fast: VREF against the final value at 1.7 V, as the wake bench reads it.
     ax = axes[2]
-    vec = raw.vectors(run / "spec/wake/fast/step/wake.raw")
+    vec = raw.vectors(run / "spec/wake/fast/step_gear2/wake.raw")
     t = vec["time"]
     final = wake.figures(vec, 1.98, ramp=False)["final"]
     keep = t > 40e-6
@@ -74,7 +76,7 @@ def wake_plot(run, label):
     ax.plot(t[keep] * 1e6, vec["v(ready)"][keep], label="ready (V)")
     ax.plot(t[keep] * 1e6, vec["v(vdd)"][keep], label="vdd (V)", alpha=0.6)
     ax.set_ylim(-2, 2.5)
-    ax.set_title("Wake, fast: supply step 1.98 to 1.7 V in 1 us at 60.5 us", fontsize=10)
+    ax.set_title("Wake, fast: supply step 1.98 to 1.7 V in 1 us at 50.5 us (gear 2)", fontsize=10)
     ax.legend(fontsize=7, loc="lower right", ncol=2)
     ax.grid(alpha=0.3)
     ax.set_xlabel("time (us)")

@@ -47,13 +47,15 @@ sc_amp as drawn (`make layout`, then `$PYTHON_EXE docs/layout_plot.py sc_amp`): 
 
 ## Results
 
-The table below is from a whole `.ci/run` on a clean clone with an empty HOME (2026-12-26, 8
-cores, 86 minutes, verdict SIGNOFF OPEN, commit 737c4fd, the design of this page; later commits
-change only documents). With the amplifier extracted, every row on transistors is met at tt, slow
-and fast except two, both met on the schematic (doc/extracted.md): the supply step from 1.98 to
-1.7 V at fast (wake_settle, ready_after_valid and the own row ready_over_invalid, from that case
-alone) and the own row supply_margin at slow. The real-number model and the sequencer's flow are
-not built yet, and the run takes 86 minutes against the 30 the specification aims at.
+The table below is from a whole `.ci/run` on a clean clone with an empty HOME, alone on 8 cores
+(2026-12-26, 66 minutes, verdict SIGNOFF OPEN, commit 2832f04, the design of this page; later
+commits change only documents). With the amplifier extracted, every row on transistors is met at
+tt, slow and fast except these: a supply step from 1.98 to 1.7 V in the first 20 us after ready,
+while the S/H averages with a weight of 1/8.4, at slow and fast (wake_settle, ready_after_valid
+and the own row ready_over_invalid, from the wake case step_gear2 alone), and the own row
+supply_margin at slow. Ready rises at most 32.55 us after en at every corner, at the worst phase
+of en against the clock. The real-number model and the sequencer's flow are not built yet, and
+the run takes 66 minutes against a budget of 60.
 signoff/pending lists each item with its figure. The table is written by `python
 docs/results.py` from a sign-off run.
 
@@ -70,17 +72,17 @@ is the sign-off's; the run's verdict was SIGNOFF OPEN.
 |---|---|---|---|---|---|---|
 | vref_typical | >= 1.17 and <= 1.25 V | 1.242 | - | - | extracted sc_amp | met |
 | vref | >= 1.15 and <= 1.27 V | 1.242 | 1.242 | 1.237 | extracted sc_amp | met |
-| vref_sigma | <= 0.004 V | 0.003194 (sigma of 30 samples) | - | - | extracted sc_amp | met |
+| vref_sigma | <= 0.004 V | 0.003193 (sigma of 30 samples) | - | - | extracted sc_amp | met |
 | offset_shift | <= 1 mV | 0.004 | 0.009 | 0.122 | extracted sc_amp | met |
-| tc | <= 75 ppm/C | 30.43 | 29.84 | 31 | extracted sc_amp | met |
-| tc_stretch | <= 40 ppm/C | 30.43 | 29.84 | 31 | extracted sc_amp | stretch, met (gates nothing) |
+| tc | <= 75 ppm/C | 30.44 | 30.44 | 31.02 | extracted sc_amp | met |
+| tc_stretch | <= 40 ppm/C | 30.44 | 30.44 | 31.02 | extracted sc_amp | stretch, met (gates nothing) |
 | noise | <= 300 uVrms | 220.4 (temp=27)<br>243.5 (temp=85) | - | - | extracted cap_array, opamp, sc_switches | met |
 | noise_stretch | <= 200 uVrms | 220.4 (temp=27)<br>243.5 (temp=85) | - | - | extracted cap_array, opamp, sc_switches | stretch, missed (gates nothing) |
-| wake_settle | <= 40 us | 8.175 | 12.52 | 58.77 | extracted sc_amp | not met (pending) |
-| wake_ready | <= 40 us | 35.7 | 38.5 | 35.7 | extracted sc_amp | met |
-| ready_after_valid | >= 0 us | 22.77 | 17.94 | -5.002 | extracted sc_amp | not met (pending) |
+| wake_settle | <= 40 us | 14.18 | 53.44 | 53.35 | extracted sc_amp | not met (pending) |
+| wake_ready | <= 40 us | 32.55 | 32.55 | 32.55 | extracted sc_amp | met |
+| ready_after_valid | >= 0 us | 18.34 | -9.974 | -9.577 | extracted sc_amp | not met (pending) |
 | idd_active | <= 60 uA | 48.52 | - | - | extracted sc_amp | met |
-| idd_disabled | <= 200 nA | - | - | 5.486 | extracted sc_amp | met |
+| idd_disabled | <= 200 nA | - | - | 5.495 | extracted sc_amp | met |
 | pm_amplify | >= 55 deg | 70.25 | 77.81 | 65.53 | extracted sc_amp | met |
 | pm_sample | >= 45 deg | 82.6 | 88.81 | 77.88 | extracted sc_amp | met |
 | bias_startup | <= 5 us | 1.197 | 1.215 | 1.212 | schematic | met |
@@ -92,11 +94,11 @@ is the sign-off's; the run's verdict was SIGNOFF OPEN.
 | slack_slow_hold | >= 0 ns | - | - | - | - | not built yet (pending) |
 | slack_fast_setup | >= 0 ns | - | - | - | - | not built yet (pending) |
 | slack_fast_hold | >= 0 ns | - | - | - | - | not built yet (pending) |
-| ready_over_invalid (own) | <= 0 ns | 0 | 0 | 0.4463 | extracted sc_amp | not met (pending) |
+| ready_over_invalid (own) | <= 0 ns | 0 | 1349 | 0.07491 | extracted sc_amp | not met (pending) |
 | monitor_trip_up (own) | <= 1.7 V | - | 1.66 to 1.67 (30 runs) | 1.65 to 1.67 (30 runs) | schematic | met |
-| supply_margin (own) | >= 0 mV | 60 | -2.87 | 37.84 | extracted sc_amp | not met (pending) |
+| supply_margin (own) | >= 0 mV | 59.99 | -3.86 | 31.66 | extracted sc_amp | not met (pending) |
 | noise_at_ready (own) | <= 700 uVrms | 572.4 (temp=27)<br>641.8 (temp=85) | - | - | extracted cap_array, opamp, sc_switches | met |
-| share_step (own) | <= 0.1 mV | 0.004056 | 0.002882 | 0.006964 | extracted sc_amp | met |
+| share_step (own) | <= 0.1 mV | 0.003874 | 0.01421 | 0.006866 | extracted sc_amp | met |
 <!-- end of results -->
 
 idd_disabled is measured with en held low from power-up. After a disable the current is higher

@@ -461,8 +461,8 @@ step control named), corner passives unless stated.
   before. seq_switch still clamps ready, avg and the gear lines with en_sync and mon_ok, so a
   monitor that clears takes them down with no clock edge. The counts are unchanged, so the
   averaging before ready and the noise at ready are too. Ready now rises 32.55 us after en at
-  worst (late_high) at tt, slow and fast, with VREF valid 17.6 us before it or more in every case
-  and no instant of ready over an invalid VREF. At slow, en swept over one clock period (nine
+  worst (late_high) at tt, slow and fast; in the three enable cases VREF is valid 17.6 us or more
+  before it and never outside its band while ready is high. At slow, en swept over one clock period (nine
   phases, 50 ns to 4.8 us after a clock fall) gives ready 27.7 to 32.5 us after en, each lead
   +17.64 us. At the crossings of 1.7 and 1.98 V, -20 and 85 C and tt, ss and ff (passives
   nominal, high and low with them), late_high and after_fall give ready 32.45 to 32.56 us,
@@ -476,8 +476,9 @@ step control named), corner passives unless stated.
   the default charge tolerance of 10 fC, so the step control never saw it flip. The same flip
   came at 40 ns with the default tolerance (late_high and after_fall at slow) and at 20 and 10
   ns (late_high at fast); 2 and 5 ns steps at fast showed none, with mb falling only once ckd is
-  above 0.9 V and the slave's input s staying under 5 mV, so the latch itself has no race / the wake deck runs with a 1 fC charge
-  tolerance, the default truncation tolerance, a 40 ns largest step and KLU. Halving the step to
+  above 0.9 V and the slave's input s staying under 5 mV, so the latch itself has no race / the
+  wake deck runs with a 1 fC charge tolerance, the default truncation tolerance, a 40 ns largest
+  step and KLU. Halving the step to
   20 ns moved neither en_sync nor ready (cold, late_high and after_fall at every corner), and
   the cold case costs 42 % more run time than at the old control (165 s against 116 s, three
   runs side by side). The held deck (20 ns, KLU) shows the same flip at slow: coarse_ok, which
@@ -492,9 +493,10 @@ step control named), corner passives unless stated.
   value, and the share edges cross the band. On the earlier design the case at 60.5 us, in gear 2
   there, gives settle 83.3 us and lead -45.0 us at this step control (58.8 us and -5.0 us at the
   old one). The wake bench now carries the step in gear 2 as its own case, step_gear2 (from
-  50.5 us), so that the miss stays in the rows / not mended here: the candidates stay those of the
-  notes above (the hold's pedestal and its supply dependence).
-
+  50.5 us), so that the miss stays in the rows. In the CI run of 2832f04 it fails at slow as well
+  (settle 53.44 us, lead -9.97 us), where the hold itself sits up to 1.43 mV above the final value
+  and is outside the band for 1.35 us with ready high; tt meets (lead +18.34 us) / not mended here:
+  the candidates stay those of the notes above (the hold's pedestal and its supply dependence).
 - supply_margin at slow reads -3.86 mV with the repair against -2.87 mV before (the sign-off's
   supply deck, its own step control) / the figure moves about 34 mV for each mV of VREF error at
   the 1.60 V level, and the repair moved that error by 28 uV; the bench holds the sequencer's
@@ -539,6 +541,12 @@ with options changed, and the timestamps of that CI run's folders.
   and is not taken. Not tried: running the disturbance cases (re-enable, the two short disables,
   the clock stops) one after another in one run, which would save their repeated cold wakes, about
   16 % of the wake's simulated time, at the cost of cases that depend on each other.
+- The clean-clone `.ci/run` of 2832f04 (2026-12-26, alone on 8 cores, empty HOME) took 66 minutes,
+  over the budget of 60 / the wake deck's new step control costs about 42 % more run time a case,
+  the bench has three more cases, and every bench but wake is done 31 minutes in, so the wake
+  bench sets the end (62 minutes): its 1 ms ramp at fast, 586 us of simulated time, runs from the
+  first wave to the last / not mended here; listed as ci-time. KLU, which attempt 3 left out for
+  an unexplained stall, now runs the wake deck: the CI run's 42 wake cases met no stall.
 
 ## Layout
 Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, made by
