@@ -500,10 +500,10 @@ step control named), corner passives unless stated.
 - supply_margin at slow reads -3.86 mV with the repair against -2.87 mV before (the sign-off's
   supply deck, its own step control) / the figure moves about 34 mV for each mV of VREF error at
   the 1.60 V level, and the repair moved that error by 28 uV; the bench holds the sequencer's
-  outputs low, so the repair reaches it only through two gates and 15 fF of estimated wire on
-  logic nets (without the wire: -3.40 mV). The bench does not resolve the figure: with a 1 fC
-  charge tolerance the same deck gives +4.13 mV before the repair and +3.90 mV after, and with a
-  5 ns largest step as well +0.94 and +0.73 mV / the repair stays, since every run that the charge
+  outputs low, so the repair reaches it only through one more gate pair and 25 fF more of
+  estimated wire on logic nets (without the 15 fF of it on mon_ok and coarse_ok: -3.40 mV). The
+  bench does not resolve the figure: with a 1 fC charge tolerance the same deck gives +4.13 mV
+  before the repair and +3.90 mV after, and with a 5 ns largest step as well +0.94 and +0.73 mV / the repair stays, since every run that the charge
   tolerance resolves moves the figure by 0.21 to 0.23 mV, under a tenth of it; the supply bench's
   step control is not changed here, and its row stays pending with the bench's own figure.
 
