@@ -17,6 +17,9 @@ Cases (benches/wake.sp takes them as .param overrides):
               (k = 1/16) begins
   step_gear2  the same step 10 us earlier, while the S/H averages in gear 2 (k = 1/8.4)
   clkhalt     enabled and ready, the clock stops (low) for 100 us and restarts
+  clkhalt_high  enabled and ready, the clock stops high (its last edge a rise) for 252.5 us and
+              restarts with a fall at its own phase: the watchdog clears mon_ok during the stop, and
+              the monitor passes again at the restart's first fall, before any rising edge
 Time zero of a case is its last en rising edge (or a stopped clock's restart, where that is later), or for a ramp vdd crossing 1.7 V (0.99 of the
 corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
 last two held values (measure.fixed_point); the last held value is printed beside it. VREF (the
@@ -70,6 +73,7 @@ CASES = {
     "step": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 60.5e-6, "t_stop": 110e-6},
     "step_gear2": {"t_en": 10.3e-6, "v_base": 1.98, "v_after": 1.7, "t_step": 50.5e-6, "t_stop": 100e-6},
     "clkhalt": {"t_en": 10.3e-6, "t_clk_off": 55.0e-6, "t_clk_on": 155.0e-6, "t_stop": 235e-6},
+    "clkhalt_high": {"t_en": 10.3e-6, "t_clk_off": 57.0e-6, "t_clk_on": 308.5e-6, "clk_park": 1, "t_stop": 390e-6},
 }
 # The monitor's rising trip at each corner: 1.660 V at every corner with oa_out at 1.24 V (detector
 # bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).

@@ -7,14 +7,14 @@ wake: batteryref whole circuit woken in one of the wake cases (batteryref.wake s
 *                   1 us from t_step; ripple: amplitude of a 200 kHz sine on it
 *   t_en            en rises (en is tied high, following vdd, when t_ramp > 0)
 *   t_off, t_on2    en falls, and rises again
-*   t_clk_off, t_clk_on   the clock stops (held low) and restarts
+*   t_clk_off, t_clk_on   the clock stops and restarts; clk_park: the level it stops at (0 low, 1 high)
 *   t_stop          end of the transient
 * en and the clock follow the supply (they come from logic on the same rail), with 2 ns edges,
 * through 1 kOhm. The defaults are the cold case.
 .include ../spice/sc_amp.spice
 .include ../spice/batteryref.spice
 .param vdd=1.8
-.param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 t_stop=100u
+.param t_ramp=0 t_en=10.3u t_off=1 t_on2=2 t_clk_off=1 t_clk_on=2 clk_park=0 t_stop=100u
 .param v_base={vdd} v_after={v_base} t_step=1 ripple=0 v_knee=0.9 knee_rise=10u ramp_start=1u
 .param t_knee={t_ramp > 0 ? knee_rise : 1n} t_rest={max(t_ramp*(v_base - v_knee)/v_base, 1n)}
 .param v_start={t_ramp > 0 ? 0 : v_base} en_start={t_ramp > 0 ? 1 : 0}
@@ -32,7 +32,7 @@ Bsup vsup 0 V = v(vbase) + {ripple}*sin(6.283185307e5*time)
 Rsup vsup vdd 0.5
 Vclkp clkp 0 PULSE(0 1 1u 2n 2n 2.498u 5u)
 Vclkm clkm 0 PWL(0 1 {t_clk_off} 1 {t_clk_off + 2n} 0 {t_clk_on} 0 {t_clk_on + 2n} 1)
-Bclk clks 0 V = v(vsup) * v(clkp) * v(clkm)
+Bclk clks 0 V = v(vsup) * (v(clkp) * v(clkm) + {clk_park} * (1 - v(clkm)))
 Rclk clks clk 1k
 Venp enp 0 PWL(0 {en_start} {t_en} {en_start} {t_en + 2n} 1 {t_off} 1 {t_off + 2n} 0 {t_on2} 0 {t_on2 + 2n} 1)
 Ben ens 0 V = v(vsup) * v(enp)
