@@ -10,7 +10,8 @@
 *   vref      held reference, about 1.2 V, loaded outside by the ADC buffer's 2 pF
 *   ready     high once the sequencer has counted the wake-up cycles
 *   rst_n     to the co-simulated sequencer: its asynchronous reset, en_sync & coarse_ok
-*   mon_ok    to the co-simulated sequencer: the supply monitor's verdict, read on each clock edge
+*   mon_ok    to the co-simulated sequencer: the supply monitor's verdict, read on each clock edge;
+*             once it has passed, its drop resets the count at once
 *   seq_ready, seq_avg, seq_gear1..3   from the co-simulated sequencer (analog nodes out of its bridges)
 *   vdd_seq   the sequencer's supply, switched by the header in seq_switch (DR-9)
 .subckt batteryref vdd vss clk en vref ready rst_n mon_ok seq_ready seq_avg seq_gear1 seq_gear2 seq_gear3 vdd_seq

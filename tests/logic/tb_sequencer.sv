@@ -7,8 +7,10 @@
 // needs supply_ok. A reference count k[i] for each instance gives the expected outputs: each
 // output is high once k[i] >= its count. k[i] counts rising edges since rst_n rose; the edges
 // before the instance's first count count whatever supply_ok is, and after them an edge with
-// supply_ok low sets k[i] to 0, after which every edge needs supply_ok. Every check compares with
-// !==, so an unknown or undriven (x, z) output is a failure, never a pass.
+// supply_ok low sets k[i] to 0, after which every edge needs supply_ok. Once an edge that needed
+// supply_ok has had it (armed), supply_ok low holds k[i] at 0 at once, with or without an edge.
+// Every check compares with !==, so an unknown or undriven (x, z) output is a failure, never a
+// pass.
 //
 // Cases, in order:
 //  1. power-up with en high (DR-12): flops unknown (the RTL has no initial blocks), rst_n and
@@ -20,7 +22,13 @@
 //  4. re-enable: rst_n falls while clk is high (between edges), outputs 0 at once; count again;
 //  5. a 1 us reset with the clock stopped (no edge during reset, DR-10); count again;
 //  6. the monitor's first decisions fail: supply_ok low from reset for 1, 2 and 5 edges, then high;
-//  7. the monitor drops once while every output is high, and for 3 edges; count again.
+//  7. the monitor drops once while every output is high, and for 3 edges; count again;
+//  8. the clock stops high, the monitor drops with no edge (the watchdog) and passes again just
+//     after the restart's first fall: outputs 0 at once, and the count starts over;
+//  9. the same with the clock stopped low, the monitor passing just after the restart's rise;
+// 10. the monitor drops for half a period between two rising edges, while counting;
+// 11. the monitor passes at the first edge after reset and drops for one edge before the
+//     instance's first count: the edges before it count, except where the instance was armed.
 // Prints checks, failures and reset_unknowns (x/z outputs seen after reset was first asserted).
 module tb_sequencer;
   localparam real T = 5000.0;  // 200 kHz
@@ -47,6 +55,7 @@ module tb_sequencer;
   int checks = 0, failures = 0, reset_unknowns = 0;
   int k[4] = '{0, 0, 0, 0};     // reference counts, one an instance
   bit restarted[4] = '{0, 0, 0, 0};
+  bit armed[4] = '{0, 0, 0, 0};
 
   always #(T / 2) if (run_clk) clk = ~clk; else clk = 1'b0;
 
@@ -73,16 +82,27 @@ module tb_sequencer;
     for (int i = 0; i < 4; i++) begin
       k[i] = 0;
       restarted[i] = 0;
+      armed[i] = 0;
     end
+  endtask
+
+  // Drive supply_ok between edges; a drop holds an armed instance's count at 0 at once
+  task automatic set_supply(logic value);
+    supply_ok = value;
+    if (value !== 1'b1) for (int i = 0; i < 4; i++) if (armed[i]) k[i] = 0;
   endtask
 
   // Advance the reference counts by one edge, as the specification of the sequencer reads
   task automatic step_counts();
     for (int i = 0; i < 4; i++) begin
-      if ((restarted[i] || k[i] >= first_of(i) - 1) && supply_ok !== 1'b1) begin
+      bit needs = restarted[i] || k[i] >= first_of(i) - 1;
+      if (armed[i] && supply_ok !== 1'b1) begin
+        k[i] = 0;
+      end else if (needs && supply_ok !== 1'b1) begin
         k[i] = 0;
         restarted[i] = 1;
       end else begin
+        if (needs) armed[i] = 1;
         k[i]++;
       end
     end
@@ -120,9 +140,10 @@ module tb_sequencer;
   // Hold supply_ok low for n edges from the next falling edge, then high again
   task automatic monitor_low(string what, int n);
     @(negedge clk);
-    supply_ok = 1'b0;
+    set_supply(1'b0);
+    #1 check_all({what, ", at the drop"});
     count_edges(what, n);
-    supply_ok = 1'b1;
+    set_supply(1'b1);
   endtask
 
   initial begin
@@ -182,6 +203,58 @@ module tb_sequencer;
     monitor_low("monitor drop, three edges", 3);
     count_edges("after a monitor drop, count", 13);
 
+    // 8. clock stopped high; the watchdog drops supply_ok with no edge; restart with a fall
+    @(posedge clk);
+    run_clk = 1'b0;
+    force clk = 1'b1;
+    #(T) set_supply(1'b0);
+    #1 check_all("clock stopped high, monitor dropped");
+    #(10 * T) release clk;
+    clk = 1'b0;
+    run_clk = 1'b1;
+    #20 set_supply(1'b1);
+    #1 check_all("clock restarted with a fall, monitor passed");
+    count_edges("after a clock stopped high, count", 13);
+
+    // 9. clock stopped low; the watchdog drops supply_ok; restart with a rise
+    @(negedge clk);
+    run_clk = 1'b0;
+    #(T) set_supply(1'b0);
+    #1 check_all("clock stopped low, monitor dropped");
+    #(10 * T) run_clk = 1'b1;
+    @(posedge clk);
+    if (rst_n === 1'b1) step_counts();
+    #20 set_supply(1'b1);
+    #1 check_all("clock restarted with a rise, monitor passed");
+    @(negedge clk);
+    check_all("after a clock stopped low, first edge");
+    count_edges("after a clock stopped low, count", 13);
+
+    // 10. a drop for half a period, between two rising edges, while counting
+    count_edges("before a short drop", 2);
+    set_supply(1'b0);
+    #1 check_all("short drop");
+    @(posedge clk);
+    if (rst_n === 1'b1) step_counts();
+    #1 check_all("short drop, at a held edge");
+    set_supply(1'b1);
+    @(negedge clk);
+    count_edges("after a short drop, count", 13);
+
+    // 11. the monitor passes at the first edge, then drops for one edge before the first count
+    @(negedge clk);
+    rst_n = 1'b0;
+    clear_counts();
+    set_supply(1'b1);
+    count_edges("early drop, reset held", 1);
+    rst_n = 1'b1;
+    count_edges("early drop, first edge", 1);
+    set_supply(1'b0);
+    #1 check_all("early drop");
+    count_edges("early drop, supply_ok low", 1);
+    set_supply(1'b1);
+    count_edges("after an early drop, count", 13);
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
@@ -189,7 +262,7 @@ module tb_sequencer;
   end
 
   initial begin
-    #(1e6) $display("tb_sequencer: time-out");
+    #(2e6) $display("tb_sequencer: time-out");
     $fatal(1, "time-out");
   end
 endmodule
