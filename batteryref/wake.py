@@ -19,7 +19,11 @@ Cases (benches/wake.sp takes them as .param overrides):
   clkhalt     enabled and ready, the clock stops (low) for 100 us and restarts
   clkhalt_high  enabled and ready, the clock stops high (its last edge a rise) for 252.5 us and
               restarts with a fall at its own phase: the watchdog clears mon_ok during the stop, and
-              the monitor passes again at the restart's first fall, before any rising edge
+              the monitor passes again at the restart's first fall, before any rising edge. It runs
+              at fast only, where the hold drifts most in the stop (ff, 85 C): at every corner its
+              390 us are 15 % of a corner's simulated time, and the whole CI took 87 minutes with
+              it (2026-12-26); at tt and slow it held VREF valid through the stop and raised ready
+              27.51 us after the restart (CI run of a6c52ac)
 Time zero of a case is its last en rising edge (or a stopped clock's restart, where that is later), or for a ramp vdd crossing 1.7 V (0.99 of the
 corner's vdd where that is lower). The final VREF is the averaging hold's fixed point from the
 last two held values (measure.fixed_point); the last held value is printed beside it. VREF (the
@@ -79,6 +83,7 @@ CASES = {
 # bench, schematic, 2026-12-25), scaled to the held VREF there (1.2406 / 1.242 / 1.2341 V).
 TRIP_UP_V = {"tt": 1.661, "slow": 1.663, "fast": 1.652}
 BELOW_RANGE = {"park"}   # cases whose supply is under 1.7 V: no wake time applies
+ONLY_AT = {"clkhalt_high": ("fast",)}   # cases run at these corners only (see above)
 WORKERS = 4             # ngspice runs side by side (one thread each); the longest cases start first
 
 
@@ -167,7 +172,7 @@ def main(argv=None):
         header, cells = run.signoff_parts()
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
-    names = args.case or list(CASES)
+    names = args.case or [name for name in CASES if corner in ONLY_AT.get(name, (corner,))]
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             longest = sorted(names, key=lambda name: -stop_time(name, vdd))
