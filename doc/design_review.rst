@@ -337,3 +337,8 @@ Review of the drawn amplifier's landing
      - Sequencer counts from en_sync and reads mon_ok; a lost first decision costs nothing: 32.55 us
        at worst
      - wake cases late_high, after_fall
+   * - After DR-23
+     - Clock stopped high, fast: ready back at restart, 30 us over an invalid VREF
+     - moderate
+     - A monitor drop after it passed restarts the count, edge or none
+     - wake case clkhalt_high; Icarus bench cases 8 to 11

@@ -507,6 +507,35 @@ step control named), corner passives unless stated.
   tolerance resolves moves the figure by 0.21 to 0.23 mV, under a tenth of it; the supply bench's
   step control is not changed here, and its row stays pending with the bench's own figure.
 
+## A clock stopped high
+Figures are from hand runs of 2026-12-26 at fast (the sign-off's wake deck with the named case
+alone, its header and the extracted sc_amp, plotted) and from the clean-clone CI run of a6c52ac.
+- After the wake repair above, a clock that stopped high brought ready back 0.14 us after it
+  restarted, over a hold that had drifted during the stop: the new wake case clkhalt_high (en
+  high, ready, the clock stopped high for 252.5 us and restarted with a fall) gave settle
+  55.13 us, lead -54.99 us and 29,992 ns of ready over an invalid VREF / the sequencer's reset had
+  become en_sync and coarse_ok, and its count started over only at a rising edge that saw mon_ok
+  low. The watchdog cleared mon_ok during the stop, but a clock stopped high restarts with a fall,
+  at which the monitor passes, so no rising edge saw mon_ok low and the saturated count came back
+  as soon as seq_switch's clamp let go. The wake bench stopped the clock low only (clkhalt), where
+  the restart's rise sees mon_ok low / the sequencer's count and outputs have a second
+  asynchronous reset, rst_n and (mon_ok or not armed), where armed rises at the first edge that
+  needs mon_ok and has it. Once the monitor has passed, its drop starts the count over at once,
+  edge or no edge; before that its first decisions still cost nothing. Where the monitor does not
+  drop after it has passed, the outputs are those of the sequencer before. At fast, clkhalt_high
+  now gives ready 27.51 us after the restart (the sixth rising edge), VREF valid 3.57 us after
+  it and a lead of +23.94 us; clkhalt gives ready 31.01 us after the clock's release, on the
+  sixth rising edge after its first. mon_ok returned 134 ns after the restart's fall and 107 ns
+  after its rise, so the new reset released over 0.1 us away from any clock edge. In the
+  clean-clone CI run of a6c52ac every wake row's figure at tt, slow and fast was that of
+  2832f04's run (the misses of step_gear2 among them), and clkhalt_high met every wake row at tt
+  and slow as well, with VREF valid through the stop and ready 27.51 us after the restart. The
+  case now runs at fast only (CI time, below); the CI run of 4460179 gave the same figures.
+- The Icarus bench's monitor drops came only at falling edges, never with the clock stopped, so
+  it passed the sequencer that lost the restart / it has cases for a clock stopped high and low
+  with a watchdog drop, a drop between two rising edges and an early drop before the first
+  count (4720 checks); the sequencer before the change fails 193 of them.
+
 ## CI time
 Figures from hand runs of 2026-12-26 on this 8-core machine (schematic, ngspice 45): the sign-off's
 own decks from the clean-clone CI run of 0bc48a4 (tt, slow, fast; corner passives), rerun alone or
@@ -547,6 +576,15 @@ with options changed, and the timestamps of that CI run's folders.
   bench sets the end (62 minutes): its 1 ms ramp at fast, 586 us of simulated time, runs from the
   first wave to the last / not mended here; listed as ci-time. KLU, which attempt 3 left out for
   an unexplained stall, now runs the wake deck: the CI run's 42 wake cases met no stall.
+- The clean-clone `.ci/run` of a6c52ac took 87 minutes (5194 s) and that of 4460179 111 minutes
+  (6677 s), both alone on 8 cores with an empty HOME (2026-12-26 and 27) / the wake case
+  clkhalt_high, 390 us, is 15 % of a corner's simulated time, and the machine ran slower than the
+  day before: the cold case at tt alone took 235 s, where the notes above give 165 s with three
+  runs side by side, and the second run's cases took longer than the first's on the same work
+  (clkhalt at tt 32 against 28 minutes, the 1 ms ramp at fast 90 against 67) / clkhalt_high runs
+  at fast only since 4460179; not mended further here. In that run every bench but wake is done
+  46 minutes in, and the wake bench runs from 14 to 107 minutes, set by its 1 ms ramp at fast;
+  listed as ci-time.
 
 ## Layout
 Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, made by
