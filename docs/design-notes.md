@@ -585,6 +585,13 @@ with options changed, and the timestamps of that CI run's folders.
   at fast only since 4460179; not mended further here. In that run every bench but wake is done
   46 minutes in, and the wake bench runs from 14 to 107 minutes, set by its 1 ms ramp at fast;
   listed as ci-time.
+- On a fresh machine of the same kind (2026-12-27, 8 cores), the wake case cold at tt alone, run
+  by hand with the sign-off's header and the extracted sc_amp, took 500 s (23,815 time points for
+  85 us; ready 30.70 us, settle 12.33 us), against 235 s a day before.
+  Of its accepted steps, 15,326 are under 0.1 ns: each logic transition after a clock edge takes
+  about 100 steps of 3 to 20 ps, at the truncation tolerance of 1 that the XSPICE parts impose and
+  the 1 fC charge tolerance. At that speed a whole run would pass the hard limit of 120 minutes (an
+  estimate: no whole run was made on that machine) / not mended; listed as ci-time.
 
 ## Layout
 Figures are from the extracted layout of cap_array (build/layout/cap_array.gds, made by
